@@ -1,0 +1,48 @@
+Whole modulator at zero input, input-referred offset
+* Supply ramp, four reset cycles, then the corrected mean of 100 cycles
+
+.include benches/modulator.inc
+vsig vin_src vagnd_src dc 0
+
+.save v(bit) v(xdut.y1) v(vrefp) v(vrefn) v(vagnd) v(vdd)
+.control
+let tclk = 195.3125n
+let first = 16
+let cycles = 100
+let a1 = 0.25
+let tstop = (first + cycles)*tclk + 100n
+tran $&tclk $&tstop uic
+
+let t0 = first*tclk
+let t1 = (first + cycles)*tclk
+meas tran refp avg v(vrefp) from=$&t0 to=$&t1
+meas tran refn avg v(vrefn) from=$&t0 to=$&t1
+meas tran agnd avg v(vagnd) from=$&t0 to=$&t1
+meas tran supply avg v(vdd) from=$&t0 to=$&t1
+
+* feedback level of each cycle, read late in phase 2
+let total = 0
+let ones = 0
+let k = 0
+while k < cycles
+  let ts = (first + k)*tclk + 150n
+  meas tran level find v(bit) at=$&ts
+  if level > supply/2
+    let total = total + refp - agnd
+    let ones = ones + 1
+  else
+    let total = total + refn - agnd
+  end
+  let k = k + 1
+end
+
+* first integrator held in phase 1, at the window's ends
+let ta = first*tclk + 90n
+let tb = (first + cycles)*tclk + 90n
+meas tran y1start find v(xdut.y1) at=$&ta
+meas tran y1end find v(xdut.y1) at=$&tb
+let offset = 1000*(total/cycles + (y1end - y1start)/(a1*cycles))
+echo "ones = $&ones"
+echo "offset_mv = $&offset"
+.endc
+.end

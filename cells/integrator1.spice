@@ -1,0 +1,15 @@
+* First integrator: ota1, caps1 and sw1 with estimated wiring
+.subckt integrator1 vdd vss vin vrefp vrefn vcmi vagnd out vbn vbnc vbp vbpc
++ p1 p1b p1d p1db p2 p2b fp fpb fn fnb rst rstb
+
+xsw vdd vss vin vrefp vrefn vcmi vagnd c1a c1b vg out p1 p1b p1d p1db p2 p2b fp fpb fn fnb rst rstb sw1
+xcap c1a c1b vg out caps1
+xota vdd vss vcmi vg out vbn vbnc vbp vbpc ota1
+
+* wiring and MIM bottom plates to substrate
+cw_c1a c1a vss 35f
+cw_c1b c1b vss 10f
+cw_vg vg vss 15f
+cw_out out vss 120f
+
+.ends integrator1
