@@ -121,6 +121,11 @@ def measure(bits, fs=FS, band=BAND, tone=TONE):
     if harmonic_bin - 1 in signal_bins:
         noise += power[harmonic_bin] / 4.0
 
+    if not (signal > 0 and noise > 0 and harmonic > 0):
+        raise SpectrumError(
+            f"a power is zero (signal {signal:.3g}, noise {noise:.3g}, second harmonic {harmonic:.3g}), "
+            "so the record is not a modulator's bitstream")
+
     return {
         "sqdr_db": 10.0 * math.log10(signal / noise),
         "hd2_dbc": 10.0 * math.log10(harmonic / signal),

@@ -215,6 +215,7 @@ def every_timestep(path):
     (lambda path: write_bits(path, modulator(N - 1)), [], "too few samples"),
     (every_timestep, [], "not one clock cycle apart"),
     (lambda path: write_bits(path, modulator(N)), ["--tone", "1000"], "tone bin 1"),
+    (lambda path: write_bits(path, np.ones(N)), [], "a power is zero"),
 ])
 def test_refused_records(tmp_path, capsys, make, arguments, message):
     path = make(tmp_path / "bits.txt")
