@@ -74,6 +74,23 @@ Reset retiming race
    passes a master latch open in phase 2 and a slave open in phase 1, so rsti moves only at the
    start of phase 1.
 
+Second integrator kicking the comparator input
+   The whole-modulator tone read 74.5 dB against 83 dB for the ideal loop over the same record,
+   with the in-band floor 10 to 20 dB above the ideal one. Saving y2 and bit over 200 cycles showed
+   about one decision in ten going the wrong way for y2 up to 15 mV from vagnd. When p2 opened,
+   the channel charge of the 3 um virtual-ground switch of integrator 2 landed on vg, and y2
+   followed vg through C4, dropping about 17 mV just as the StrongARM evaluated; ota2 needed
+   about 3 ns to pull it back. The switch is now 1 um, with a half-size dummy on p2b that takes
+   the charge back. Its 1.1 kOhm against C3 still settles within a nanosecond, and the wrong
+   decisions left are within 3 mV of vagnd, where the loop shapes them like quantisation noise.
+
+Comparator decisions lost to the time step
+   The same 200 cycles also showed decisions wrong for y2 as far as 100 mV from vagnd. With
+   ngspice's default trtol of 7, a single 0.46 ns step across the clock edge carried p2, p1, the
+   StrongARM, the latch and bit from one state to the next, and the solution landed on either
+   stable state of the latch. trtol = 3 in the whole-modulator fixture removed these errors over
+   the 184 cycles checked (trtol = 5 did not). It costs about 1.5 times the time steps.
+
 Benches
 -------
 

@@ -1,0 +1,97 @@
+Crossing runs
+=============
+
+The four sign-off corners do not cover every crossing that the specification's ranges allow. Each
+block's shortest bench was therefore run once outside CI at three more corners, with
+``signoff sim`` on a copy of ``signoff/dsm.toml`` that adds them. All figures come from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - MIM capacitors
+   * - fast and hot at low supply
+     - ff
+     - 1.62 V
+     - 70 C
+     - high
+   * - slow and cold, passives low
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+   * - slow and cold at high supply
+     - ss
+     - 1.98 V
+     - 0 C
+     - high
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Limit or budget
+     - ff, 1.62 V, 70 C
+     - ss, 0 C, caps low
+     - ss, 1.98 V, 0 C
+   * - settle, error_pct
+     - at most 0.1 %
+     - 0.033
+     - 0.046
+     - 0.025
+   * - ota_dc, gain_min_db
+     - at least 60 dB
+     - 61.7
+     - 65.8
+     - 67.2
+   * - ota_dc, sat_margin_min_mv
+     - at least 50 mV
+     - 52.2
+     - 108.1
+     - 128.4
+   * - loop1, pm_deg
+     - at least 60 deg
+     - 74.1
+     - 73.4
+     - 76.0
+   * - loop2, pm_deg
+     - at least 60 deg
+     - 87.3
+     - 92.2
+     - 86.2
+   * - phases, gap_min_ns
+     - at least 1 ns
+     - 1.84
+     - 2.70
+     - 1.77
+   * - phases, decision_max_ns
+     - within 40 ns
+     - 3.38
+     - 5.53
+     - 3.75
+   * - switches, phase2_max_ohm
+     - at most 250 Ohm (ss_hot)
+     - 174
+     - 214
+     - 253
+   * - switches, midrail_max_kohm
+     - at most 5 kOhm (ss_cold)
+     - 0.66
+     - 4.70
+     - 0.62
+
+Every row holds. Two figures sit close to their limits: the OTA gain and the least saturation
+margin at fast and hot with 1.62 V, where the output swing reaches the cascodes' headroom. The
+vrefp gate reads 253 Ohm at slow and cold with 1.98 V, because its n-well sits at the higher
+supply; its 250 Ohm budget is set at ss_hot, where it reads 175 Ohm, and ``settle`` holds at
+0.025 % there.
+
+The design review also asks for the whole-modulator ``dc`` bench at slow and cold with 0.05 V
+added to its inputs, where the mid-rail input gate is weakest. At ss_cold with inputs of 0.05,
+0.21 and -0.11 V the corrected 100-cycle mean tracked within 0.23 % of span (limit 1 %).
+
+Not run: ``phases`` and ``switches`` with the devices in mismatch.
