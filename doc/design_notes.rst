@@ -91,6 +91,14 @@ Comparator decisions lost to the time step
    stable state of the latch. trtol = 3 in the whole-modulator fixture removed these errors over
    the 184 cycles checked (trtol = 5 did not). It costs about 1.5 times the time steps.
 
+CPU time of a whole-modulator run over its budget
+   A whole-modulator run is held to 0.2 s of CPU a clock cycle at tt on one core. With the default
+   trtol it cost 0.13 s (``supply``) to 0.15 s (``tone``); with trtol = 3 it costs 0.21 s in the
+   CI run of ``tone`` and ``supply``, so the 5,120-cycle tone record takes about 18 minutes and CI
+   about 20 minutes on 8 cores. We keep trtol = 3, because the decisions it saves are worth more
+   than the 5 % over budget. The clock generator and comparator hold 83 of the 144 MOS devices,
+   so a leaner comparator latch and fewer driver stages are the next place to look.
+
 Benches
 -------
 

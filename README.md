@@ -35,25 +35,33 @@ function is (1 - z^-1)^2. Full scale is 0.4 V peak around vagnd = 0.9 V.
 
 All figures below come from the schematic: transistors and MIM capacitors of the kit, junction
 areas on every device and estimated wire loads between the blocks, with only bench sources and
-loads ideal. Each was printed by `signoff sim signoff/dsm.toml BENCH --corner CORNER` on the
-cells of this revision. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V,
-70 C) and ff_hot (1.98 V, 70 C).
+loads ideal. They were printed by `signoff run signoff/dsm.toml` in a clean-clone CI run of this
+revision's cells and benches. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot
+(1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+| Row or figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| conversion, SQDR at -6 dBFS, 2 kHz | >= 72 dB (tt) | 74.5 dB | | | | tone |
-| second harmonic at -6 dBFS | | -91.6 dBc | | | | tone |
-| DC tracking, worst of 0 and +-40 % | <= 1 % of span | 0.31 % | 0.25 % | 0.26 % | 0.52 % | dc |
-| offset, mean +-3 sigma of 30 samples | +-15 mV | -7.5 mV | -7.2 mV | -7.1 mV | -9.1 mV | offset |
-| settling after a full reference step | <= 0.1 % | 0.029 % | 0.041 % | 0.039 % | 0.025 % | settle |
+| conversion, SQDR at -6 dBFS, 2 kHz | >= 72 dB (tt) | 75.7 dB | | | | tone |
+| second harmonic at -6 dBFS | | -78.2 dBc | | | | tone |
+| DC tracking, worst of 0 and +-40 % | <= 1 % of span | 0.33 % | 0.24 % | 0.25 % | 0.46 % | dc |
+| offset, mean +-3 sigma of 30 samples | +-15 mV | -7.6 mV | -7.0 mV | -6.9 mV | -8.6 mV | offset |
+| settling after a full reference step | <= 0.1 % | 0.029 % | 0.041 % | 0.035 % | 0.025 % | settle |
+| e+ and e- (vrefp and vrefn steps) | | 0.029, 0.007 % | 0.041, 0.004 % | 0.035, 0.013 % | 0.025, 0.016 % | settle |
 | OTA DC gain over +-0.3 V | >= 60 dB | 66.4 dB | 65.8 dB | 62.7 dB | 65.1 dB | ota_dc |
+| least saturation margin | | 134 mV | 108 mV | 65 mV | 141 mV | ota_dc |
 | ota1 phase margin | >= 60 deg | 72.9 | 77.6 | 76.7 | 67.8 | loop1 |
-| ota2 phase margin | >= 60 deg | 80.8 | 89.9 | 85.8 | 76.9 | loop2 |
-| supply current | <= 300 uA (tt) | 184.5 uA | | | | supply |
+| ota1 unity-gain frequency | | 38.9 MHz | 36.8 MHz | 33.2 MHz | 40.0 MHz | loop1 |
+| ota2 phase margin | >= 60 deg | 85.1 | 96.9 | 93.5 | 80.0 | loop2 |
+| latest change of bit after the clk edge, zero input | | 1.8 ns | 2.7 ns | 2.5 ns | 1.5 ns | dc |
+| supply current | <= 300 uA (tt) | 185.2 uA | | | | supply |
 
-The signal band is read from a 5,120-cycle record after start-up. ngspice's devices are silent in
-a transient, so SQDR holds quantisation noise and distortion only; thermal noise is not in it.
-The SNDR row over the corners comes from the real-number model, which is not built yet.
+The offset row itself runs its 30 samples at tt; the project's own row `offset_corners` runs
+them at each corner, which is what the corner columns show. The signal band is read from a
+5,120-cycle record after start-up. ngspice's devices are silent in a transient, so SQDR holds
+quantisation noise and distortion only; thermal noise is not in it. The SNDR row over the corners
+comes from the real-number model, which is not built yet. A whole-modulator run costs about
+0.21 s of CPU a clock cycle at tt (the tone run, 18 minutes), so CI takes about 20 minutes on
+8 cores.
 
 ## Using it
 
@@ -67,7 +75,8 @@ On a fresh machine:
     make                # the whole modulator at typical, printing its figures
 
 `make test` runs the pytest tests, `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`.
+`signoff/pending`. `make design` runs the two design benches with no row, `switches` and
+`phases`, at every corner.
 
 ## Ports of dsm
 
