@@ -29,7 +29,7 @@ cac2 drive2 inn2 1e3
 vac2 drive2 0 dc 0 ac 1
 
 * saturation replicas
-* Each replica is one finger of the OTA device, held at the device's own vgs, vds and vbs, so its vdsat comes from the bench's own instance and the probe still works once the OTA netlist is extracted and renumbered.
+* Each replica is one finger of the OTA device, held at that device's own vgs, vds and vbs, so its vdsat is read from an instance of the bench and not from a device inside the cell.
 * The finger sizes below must follow cells/ota1.spice.
 .subckt nrep d g s b w=1 l=1
 egate rg 0 g s 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete
+Before design work, readers who had no part in the plan worked concrete
 cases through it by hand and with the plan's loop equations; no circuit was simulated in the review.
 Each finding below was fixed in the plan. The last column says which test or run covers it and
 whether that test exists yet.
@@ -83,7 +83,8 @@ whether that test exists yet.
      - medium
      - At most 0.2 s of CPU a cycle, a shallow clock generator, tone first, Hann window on a
        coherent tone.
-     - ``supply`` and ``tone`` print their CPU seconds a cycle. Exists.
+     - ``supply`` and ``tone`` print their CPU seconds a cycle. Exists. They read 0.21 s at tt,
+       5 % over, for the reason given in the design notes.
    * - R10
      - bit was said to be valid 10 ns after the rising clk edge, but p1 starts only after the
        non-overlap gap, and at zero input y2 returns to zero every fourth cycle.

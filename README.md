@@ -7,8 +7,8 @@ across a 20 kHz band at a 5.12 MHz clock (OSR 128), targets at least 72 dB SNDR,
 OTAs with a pfet_01v8_lvt input quad in cross-coupled common centroid; transmission gates do the
 switching, and a StrongARM comparator drives the one-bit feedback switches.
 
-The whole modulator exists as hand-written transistor-level SPICE and converts in ngspice at
-every corner. Layout, the real-number model, the control logic and the datasheet are still to
+The whole modulator exists as hand-written transistor-level SPICE. In ngspice it converts a tone
+at tt and tracks DC inputs at every corner. Layout, the real-number model, the control logic and the datasheet are still to
 come (see `signoff/pending`).
 
 ## Block diagram
