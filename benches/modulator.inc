@@ -9,7 +9,8 @@
 
 * With ngspice's default trtol of 7, a step of half a nanosecond across the clock edge could
 * carry the comparator through its whole regeneration at once and land on the wrong decision,
-* for y2 as far as 100 mV from vagnd. trtol = 3 keeps the decisions right at 1.5 times the steps.
+* for y2 as far as 100 mV from vagnd. With trtol = 3 no such decision was left in 184 cycles
+* checked at tt, for 1.5 times the steps.
 .options trtol=3
 
 xdut vdd 0 vin vrefp vrefn vagnd vcmi ibias clk rst bit dsm

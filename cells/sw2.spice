@@ -19,7 +19,7 @@ xprn c3da fnb vrefn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xncm c3b p1 vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnvg c3b p2 vg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Half-size dummy on p2b takes back the channel charge that xnvg leaves on vg when p2 opens.
-* Without it y2 dropped about 17 mV just as the comparator evaluated.
+* With a 3 um switch and no dummy, y2 dropped about 17 mV just as the comparator evaluated.
 xndm vg p2b vg vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset: output to vagnd, virtual ground to vcmi
