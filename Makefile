@@ -5,7 +5,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator design test pytest signoff pending clean
+.PHONY: all modulator design layout test pytest signoff pending clean
+
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := ota1 caps1 sw1
 
 all: modulator
 
@@ -22,7 +26,17 @@ design:
 		$(SIGNOFF) sim signoff/dsm.toml phases --corner $$corner || exit 1; \
 	done
 
-test: pytest signoff pending
+# drawn cells of the first integrator, .mag and .gds in build/layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl | build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no $@ written"; cat build/layout/$*.log; exit 1; }
+
+build/layout:
+	mkdir -p $@
+
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

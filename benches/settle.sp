@@ -7,6 +7,14 @@ First integrator settling after full reference steps
 .include cells/integrator1.spice
 .include cells/integrator2.spice
 
+* schematic blocks around the first integrator
+.include cells/bias.spice
+.include cells/clkgen.spice
+.include cells/comparator.spice
+.include cells/ota2.spice
+.include cells/sw2.spice
+.include cells/caps2.spice
+
 .param tclk=195.3125n
 .param late=0
 
