@@ -24,7 +24,7 @@ vin vin 0 {vagnd}
 
 * phase 2 with the vrefp level selected
 xsw vdd 0 vin vrefp vrefn vcmi vagnd c1a c1b vg out 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sw1
-xcap c1a c1b vg out caps1
+xcap c1a c1b vg out 0 caps1
 xota vdd 0 vcmi inn out vbn vbnc vbp vbpc ota1
 cw_c1a c1a 0 35f
 cw_c1b c1b 0 10f

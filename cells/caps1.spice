@@ -1,5 +1,5 @@
 * First integrator capacitors, cap_mim_m3_1 units of 0.375 pF
-.subckt caps1 c1a c1b vg out
+.subckt caps1 c1a c1b vg out vss
 
 * C1, 4 units: top plate on the OTA side, bottom plate driven by the switches
 xc1_1 c1b c1a sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
