@@ -86,136 +86,30 @@ set mdev = none
 foreach offset -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3
   alter voffset dc = $offset
   op
-  let margin = abs(v(xr1mtail.rd)) - abs(@m.xr1mtail.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmtail at $offset"
+
+  * replicas by model; xr1 mirrors ota1 and xr2 ota2
+  foreach dev xr1mtail xr1ma1 xr1ma2 xr1mb1 xr1mb2 xr1mcaspa xr1mcaspb xr2mtail xr2ma1 xr2ma2 xr2mb1 xr2mb2 xr2mcaspa xr2mcaspb
+    let margin = abs(v({$dev}.rd)) - abs(@m.{$dev}.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if margin < $mmin
+      set mmin = $&margin
+      set mdev = "$dev at $offset"
+    end
   end
-  let margin = abs(v(xr1ma1.rd)) - abs(@m.xr1ma1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xma1 at $offset"
+  foreach dev xr1msinka xr1msinkb xr1mcasna xr1mcasnb xr2msinka xr2msinkb xr2mcasna xr2mcasnb
+    let margin = abs(v({$dev}.rd)) - abs(@m.{$dev}.xm.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin < $mmin
+      set mmin = $&margin
+      set mdev = "$dev at $offset"
+    end
   end
-  let margin = abs(v(xr1ma2.rd)) - abs(@m.xr1ma2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xma2 at $offset"
+  foreach dev xr1mtopa xr1mtopb xr2mtopa xr2mtopb
+    let margin = abs(v({$dev}.rd)) - abs(@m.{$dev}.xm.msky130_fd_pr__pfet_01v8[vdsat])
+    if margin < $mmin
+      set mmin = $&margin
+      set mdev = "$dev at $offset"
+    end
   end
-  let margin = abs(v(xr1mb1.rd)) - abs(@m.xr1mb1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmb1 at $offset"
-  end
-  let margin = abs(v(xr1mb2.rd)) - abs(@m.xr1mb2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmb2 at $offset"
-  end
-  let margin = abs(v(xr1msinka.rd)) - abs(@m.xr1msinka.xm.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmsinka at $offset"
-  end
-  let margin = abs(v(xr1msinkb.rd)) - abs(@m.xr1msinkb.xm.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmsinkb at $offset"
-  end
-  let margin = abs(v(xr1mcasna.rd)) - abs(@m.xr1mcasna.xm.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmcasna at $offset"
-  end
-  let margin = abs(v(xr1mcasnb.rd)) - abs(@m.xr1mcasnb.xm.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmcasnb at $offset"
-  end
-  let margin = abs(v(xr1mtopa.rd)) - abs(@m.xr1mtopa.xm.msky130_fd_pr__pfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmtopa at $offset"
-  end
-  let margin = abs(v(xr1mtopb.rd)) - abs(@m.xr1mtopb.xm.msky130_fd_pr__pfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmtopb at $offset"
-  end
-  let margin = abs(v(xr1mcaspa.rd)) - abs(@m.xr1mcaspa.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmcaspa at $offset"
-  end
-  let margin = abs(v(xr1mcaspb.rd)) - abs(@m.xr1mcaspb.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota1.xmcaspb at $offset"
-  end
-  let margin = abs(v(xr2mtail.rd)) - abs(@m.xr2mtail.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmtail at $offset"
-  end
-  let margin = abs(v(xr2ma1.rd)) - abs(@m.xr2ma1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xma1 at $offset"
-  end
-  let margin = abs(v(xr2ma2.rd)) - abs(@m.xr2ma2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xma2 at $offset"
-  end
-  let margin = abs(v(xr2mb1.rd)) - abs(@m.xr2mb1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmb1 at $offset"
-  end
-  let margin = abs(v(xr2mb2.rd)) - abs(@m.xr2mb2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmb2 at $offset"
-  end
-  let margin = abs(v(xr2msinka.rd)) - abs(@m.xr2msinka.xm.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmsinka at $offset"
-  end
-  let margin = abs(v(xr2msinkb.rd)) - abs(@m.xr2msinkb.xm.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmsinkb at $offset"
-  end
-  let margin = abs(v(xr2mcasna.rd)) - abs(@m.xr2mcasna.xm.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmcasna at $offset"
-  end
-  let margin = abs(v(xr2mcasnb.rd)) - abs(@m.xr2mcasnb.xm.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmcasnb at $offset"
-  end
-  let margin = abs(v(xr2mtopa.rd)) - abs(@m.xr2mtopa.xm.msky130_fd_pr__pfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmtopa at $offset"
-  end
-  let margin = abs(v(xr2mtopb.rd)) - abs(@m.xr2mtopb.xm.msky130_fd_pr__pfet_01v8[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmtopb at $offset"
-  end
-  let margin = abs(v(xr2mcaspa.rd)) - abs(@m.xr2mcaspa.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmcaspa at $offset"
-  end
-  let margin = abs(v(xr2mcaspb.rd)) - abs(@m.xr2mcaspb.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if margin < $mmin
-    set mmin = $&margin
-    set mdev = "ota2.xmcaspb at $offset"
-  end
+
   ac lin 1 1 1
   let gain = db(mag(v(out1))/mag(v(inn1)))
   if gain < $gmin1
