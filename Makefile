@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator design layout test pytest signoff pending clean
+.PHONY: all modulator design convergence layout merged test pytest signoff pending clean
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -26,6 +26,10 @@ design:
 		$(SIGNOFF) sim signoff/dsm.toml phases --corner $$corner || exit 1; \
 	done
 
+# whole-modulator figures against a run at tighter tolerances, tt and ff_hot (hours of CPU)
+convergence:
+	tclsh benches/convergence.tcl -j 8
+
 # drawn cells of the first integrator, .mag and .gds in build/layout
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -36,7 +40,15 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl | build/layout
 build/layout:
 	mkdir -p $@
 
-test: pytest layout signoff pending
+# the whole-modulator runs take the drawn transistors with their fingers merged
+merged: build/merged/ota1.spice build/merged/sw1.spice
+
+build/merged/%.spice: build/layout/%.gds layout/merge_fingers.tcl
+	@mkdir -p build/merged
+	$(SIGNOFF) extract signoff/integrator1.toml $*
+	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
+
+test: pytest layout merged signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

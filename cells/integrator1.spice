@@ -6,10 +6,12 @@ xsw vdd vss vin vrefp vrefn vcmi vagnd c1a c1b vg out p1 p1b p1d p1db p2 p2b fp 
 xcap c1a c1b vg out vss caps1
 xota vdd vss vcmi vg out vbn vbnc vbp vbpc ota1
 
-* wiring and MIM bottom plates to substrate
-cw_c1a c1a vss 35f
-cw_c1b c1b vss 10f
-cw_vg vg vss 15f
-cw_out out vss 120f
+* wiring between the drawn cells
+* The layouts carry the MIM bottom plates and the wiring inside each cell. These are the
+* runs between them, with caps1, sw1 and ota1 side by side in that order.
+cw_c1a c1a vss 3f
+cw_c1b c1b vss 1f
+cw_vg vg vss 4f
+cw_out out vss 6f
 
 .ends integrator1

@@ -1,0 +1,216 @@
+# caps1: MIM array of the first integrator
+source layout/common.tcl
+
+begin_cell caps1
+
+# Grid and unit geometry
+# Units sit on an 8 x 6 grid (columns 0-7, rows 0-5). The outer ring and the four inner
+# corners are dummies, C1 is the 2 x 2 block at the centre and C2 the 16 units around it.
+set columns 8
+set rows 6
+set pitch_x 16.6
+set pitch_y 16.0
+set unit_params {w 13.54 l 13.54}
+
+# Offsets from a unit's centre, as the kit's generator draws it (um)
+set cap_x -0.73
+set plate_right 5.845
+set plate_half 6.575
+set strip_x 7.44
+set strip_half 6.91
+set bottom_half_x 7.70
+set bottom_half_y 6.97
+
+# Wires, vias and ring
+set bridge_half 0.26
+set track 0.6
+set m5_width 1.6
+set via4_size 1.18
+set strap_overhang [expr {$via4_size / 2.0 + 0.12}]
+set ring_gap 1.2
+set ring_metal 0.8
+
+proc unit_x {column} {
+    global pitch_x
+    return [expr {$column * $pitch_x}]
+}
+
+proc unit_y {row} {
+    global pitch_y
+    return [expr {$row * $pitch_y}]
+}
+
+proc gap_y {row} {
+    global pitch_y
+    return [expr {[unit_y $row] + $pitch_y / 2.0}]
+}
+
+proc role {column row} {
+    global columns rows
+    if {$column == 0 || $row == 0 || $column == $columns - 1 || $row == $rows - 1} {
+        return dummy
+    }
+    if {($column == 1 || $column == $columns - 2) && ($row == 1 || $row == $rows - 2)} {
+        return dummy
+    }
+    if {($column == 3 || $column == 4) && ($row == 2 || $row == 3)} {
+        return c1
+    }
+    return c2
+}
+
+# m4 piece from a top plate into the row gap above (side 1) or below (side -1), with a via4
+proc top_tab {column row side} {
+    global cap_x plate_half via4_size
+    set x [expr {[unit_x $column] + $cap_x}]
+    set edge [expr {[unit_y $row] + $side * $plate_half}]
+    set gap [expr {$side > 0 ? [gap_y $row] : [gap_y [expr {$row - 1}]]}]
+    set half [expr {$via4_size / 2.0}]
+    paint_rect m4 [expr {$x - $half}] [expr {min($edge, $gap)}] [expr {$x + $half}] [expr {max($edge, $gap)}]
+    contact via4 $x $gap $via4_size $via4_size
+}
+
+# m5 strap along a row gap between two x positions
+proc gap_strap {row x1 x2} {
+    global m5_width
+    set y [gap_y $row]
+    set half [expr {$m5_width / 2.0}]
+    paint_rect m5 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Units
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows} {incr row} {
+        place_device sky130_fd_pr__cap_mim_m3_1 [unit_x $column] [unit_y $row] $unit_params
+    }
+}
+
+# Bottom plates joined along rows on met3
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns - 1} {incr column} {
+        if {[role $column $row] ne [role [expr {$column + 1}] $row]} continue
+        set x [unit_x $column]
+        set y [unit_y $row]
+        paint_rect m3 [expr {$x + $bottom_half_x}] [expr {$y - $bottom_half_y}] \
+            [expr {$x + $pitch_x - $bottom_half_x}] [expr {$y + $bottom_half_y}]
+    }
+}
+
+# Top plates joined along columns on met4
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        set here [role $column $row]
+        if {$here eq "dummy" || $here ne [role $column [expr {$row + 1}]]} continue
+        set x [expr {[unit_x $column] + $cap_x}]
+        set y [unit_y $row]
+        paint_rect m4 [expr {$x - $bridge_half}] [expr {$y + $plate_half}] \
+            [expr {$x + $bridge_half}] [expr {$y + $pitch_y - $plate_half}]
+    }
+}
+
+# Bottom-plate contacts joined along columns on met4
+# C2's halves meet only on the west side, away from the C1 top-plate strap in the middle gap.
+set strip_joins {{2 1} {2 3} {5 1} {5 3} {1 2} {2 2}}
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        if {[role $column $row] eq "dummy" && [role $column [expr {$row + 1}]] eq "dummy"} {
+            lappend strip_joins [list $column $row]
+        }
+    }
+}
+foreach join $strip_joins {
+    lassign $join column row
+    set x [expr {[unit_x $column] + $strip_x}]
+    set y [unit_y $row]
+    paint_rect m4 [expr {$x - $bridge_half}] [expr {$y + $strip_half}] \
+        [expr {$x + $bridge_half}] [expr {$y + $pitch_y - $strip_half}]
+}
+
+# Dummy plates shorted
+for {set column 0} {$column < $columns} {incr column} {
+    for {set row 0} {$row < $rows} {incr row} {
+        if {[role $column $row] ne "dummy"} continue
+        set x [unit_x $column]
+        set y [unit_y $row]
+        paint_rect m4 [expr {$x + $plate_right}] [expr {$y - 1.0}] [expr {$x + $strip_x}] [expr {$y + 1.0}]
+    }
+}
+
+# Ring outline and port edge
+set ring_left [expr {[unit_x 0] - $bottom_half_x - $ring_gap}]
+set ring_right [expr {[unit_x [expr {$columns - 1}]] + $bottom_half_x + $ring_gap}]
+set ring_bottom [expr {[unit_y 0] - $bottom_half_y - $ring_gap}]
+set ring_top [expr {[unit_y [expr {$rows - 1}]] + $bottom_half_y + $ring_gap}]
+set edge [expr {$ring_right + $ring_metal / 2.0 + 1.0}]
+
+# vg straps
+# Rows 1 and 4 meet on straps in the outer gaps. The side columns join in the gap above
+# row 3, whose east strap also carries vg to the edge.
+foreach column {2 3 4 5} {
+    top_tab $column 1 -1
+    top_tab $column 4 1
+}
+gap_strap 0 [expr {[unit_x 2] + $cap_x - $strap_overhang}] [expr {[unit_x 5] + $cap_x + $strap_overhang}]
+gap_strap 4 [expr {[unit_x 2] + $cap_x - $strap_overhang}] [expr {[unit_x 5] + $cap_x + $strap_overhang}]
+top_tab 1 3 1
+top_tab 6 3 1
+contact via4 [expr {[unit_x 2] + $cap_x}] [gap_y 3] $via4_size $via4_size
+contact via4 [expr {[unit_x 5] + $cap_x}] [gap_y 3] $via4_size $via4_size
+gap_strap 3 [expr {[unit_x 1] + $cap_x - $strap_overhang}] [expr {[unit_x 2] + $cap_x + $strap_overhang}]
+gap_strap 3 [expr {[unit_x 5] + $cap_x - $strap_overhang}] $edge
+
+# c1b strap in the middle gap
+foreach column {3 4} {
+    contact via4 [expr {[unit_x $column] + $cap_x}] [gap_y 2] $via4_size $via4_size
+}
+gap_strap 2 [expr {[unit_x 3] + $cap_x - $strap_overhang}] $edge
+
+# Bottom-plate tracks on met2
+# c1a runs under C2's bottom plates, which shield vg from it.
+set via2_x 6.59
+foreach row {2 3} {
+    contact via2 [expr {[unit_x 4] + $via2_x}] [unit_y $row] $track $track
+}
+set x [expr {[unit_x 4] + $via2_x}]
+paint_rect m2 [expr {$x - $track / 2.0}] [unit_y 2] [expr {$x + $track / 2.0}] [unit_y 3]
+paint_rect m2 $x [expr {[unit_y 2] - $track / 2.0}] $edge [expr {[unit_y 2] + $track / 2.0}]
+set x [expr {[unit_x 5] + $via2_x}]
+contact via2 $x [unit_y 1] $track $track
+paint_rect m2 $x [expr {[unit_y 1] - $track / 2.0}] $edge [expr {[unit_y 1] + $track / 2.0}]
+
+# Substrate ring
+set_box $ring_left $ring_bottom $ring_right $ring_top
+sky130::subconn_guard_draw
+set half [expr {$ring_metal / 2.0}]
+paint_rect m1 [expr {$ring_left - $half}] [expr {$ring_bottom - $half}] [expr {$ring_right + $half}] [expr {$ring_bottom + $half}]
+paint_rect m1 [expr {$ring_left - $half}] [expr {$ring_top - $half}] [expr {$ring_right + $half}] [expr {$ring_top + $half}]
+paint_rect m1 [expr {$ring_left - $half}] [expr {$ring_bottom - $half}] [expr {$ring_left + $half}] [expr {$ring_top + $half}]
+paint_rect m1 [expr {$ring_right - $half}] [expr {$ring_bottom - $half}] [expr {$ring_right + $half}] [expr {$ring_top + $half}]
+contact mcon [expr {($ring_left + $ring_right) / 2.0}] $ring_bottom [expr {$ring_right - $ring_left - 0.6}] 0.17
+contact mcon [expr {($ring_left + $ring_right) / 2.0}] $ring_top [expr {$ring_right - $ring_left - 0.6}] 0.17
+contact mcon $ring_left [expr {($ring_bottom + $ring_top) / 2.0}] 0.17 [expr {$ring_top - $ring_bottom - 0.6}]
+contact mcon $ring_right [expr {($ring_bottom + $ring_top) / 2.0}] 0.17 [expr {$ring_top - $ring_bottom - 0.6}]
+
+# Dummies tied to the ring
+foreach row [list 0 [expr {$rows - 1}]] ring_y [list $ring_bottom $ring_top] {
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [unit_x $column]
+        set y [unit_y $row]
+        set plate_edge [expr {$row == 0 ? $y - $bottom_half_y : $y + $bottom_half_y}]
+        paint_rect m3 [expr {$x - 1.0}] [expr {min($plate_edge, $ring_y)}] [expr {$x + 1.0}] [expr {max($plate_edge, $ring_y)}]
+        contact via2 [expr {$x - 0.5}] $ring_y 0.4 0.4
+        paint_rect m2 [expr {$x - 0.8}] [expr {$ring_y - 0.3}] [expr {$x + 0.8}] [expr {$ring_y + 0.3}]
+        contact via1 [expr {$x + 0.5}] $ring_y 0.4 0.4
+    }
+}
+
+# Ports
+set port_left [expr {$edge - 1.0}]
+add_port c1a m2 $port_left [expr {[unit_y 2] - $track / 2.0}] $edge [expr {[unit_y 2] + $track / 2.0}] 1
+add_port c1b m5 [expr {$edge - $m5_width}] [expr {[gap_y 2] - $m5_width / 2.0}] $edge [expr {[gap_y 2] + $m5_width / 2.0}] 2
+add_port vg m5 [expr {$edge - $m5_width}] [expr {[gap_y 3] - $m5_width / 2.0}] $edge [expr {[gap_y 3] + $m5_width / 2.0}] 3
+add_port out m2 $port_left [expr {[unit_y 1] - $track / 2.0}] $edge [expr {[unit_y 1] + $track / 2.0}] 4
+add_port vss m1 [expr {$ring_right - $half}] [expr {[unit_y 0] - 1.0}] $edge [expr {[unit_y 0] + 1.0}] 5
+
+end_cell caps1
+quit -noprompt
