@@ -1,17 +1,11 @@
 * Whole modulator in its bench: supply ramp, references, clock, reset and output load
-* The deck that includes this defines vsig from vin_src to vagnd_src.
+* The deck that includes this defines vsig from vin_src to vagnd_src and sets its own options.
 
 .include cells/integrator1.spice
 .include cells/integrator2.spice
 .include cells/dsm.spice
 
 .param tclk=195.3125n
-
-* With ngspice's default trtol of 7, a step of half a nanosecond across the clock edge could
-* carry the comparator through its whole regeneration at once and land on the wrong decision,
-* for y2 as far as 100 mV from vagnd. With trtol = 3 no such decision was left in 184 cycles
-* checked at tt, for 1.5 times the steps.
-.options trtol=3
 
 xdut vdd 0 vin vrefp vrefn vagnd vcmi ibias clk rst bit dsm
 

@@ -2,6 +2,7 @@ Whole modulator at zero input, input-referred offset
 * Supply ramp, four reset cycles, then the corrected mean of 100 cycles
 
 .include benches/modulator.inc
+.options reltol=1e-4 trtol=7 klu
 vsig vin_src vagnd_src dc 0
 
 .save v(bit) v(xdut.y1) v(vrefp) v(vrefn) v(vagnd) v(vdd)

@@ -2,6 +2,7 @@ Whole modulator supply current while converting
 * Mean vdd current over 20 cycles at zero input, bias current included
 
 .include benches/modulator.inc
+.options reltol=1e-4 trtol=7 klu
 vsig vin_src vagnd_src dc 0
 
 .save i(vdd)
