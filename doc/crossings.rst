@@ -3,8 +3,9 @@ Crossing runs
 
 The four sign-off corners do not cover every crossing that the specification's ranges allow. Each
 block's shortest bench was therefore run once outside CI at three more corners, with
-``signoff sim`` on a copy of ``signoff/dsm.toml`` that adds them. All figures come from the
-schematic.
+``signoff sim`` on a copy of ``signoff/dsm.toml`` that adds them. The figures in the first table
+below come from the schematic. The runs were repeated once ota1, caps1 and sw1 were drawn, and the
+last section gives those.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +96,43 @@ added to its inputs, where the mid-rail input gate is weakest. At ss_cold with i
 0.21 and -0.11 V the corrected 100-cycle mean tracked within 0.23 % of span (limit 1 %).
 
 Not run: ``phases`` and ``switches`` with the devices in mismatch.
+
+With the first integrator drawn
+-------------------------------
+
+The same three corners were run again with ota1, caps1 and sw1 simulated from their extracted
+layouts (ota1 and sw1 with their fingers merged), on the same copy of the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Limit or budget
+     - ff, 1.62 V, 70 C
+     - ss, 0 C, caps low
+     - ss, 1.98 V, 0 C
+   * - settle, error_pct
+     - at most 0.1 %
+     - 0.052
+     - 0.058
+     - 0.040
+   * - settle, e_difference_pct
+     - under 0.05 %
+     - 0.042
+     - 0.046
+     - 0.028
+   * - loop1, pm_deg
+     - at least 60 deg
+     - 73.6
+     - 73.0
+     - 75.0
+   * - loop1, ugf_mhz
+     -
+     - 28.4
+     - 37.6
+     - 34.1
+
+Every row holds. ``ota_dc`` and ``switches`` are DC benches and read the same figures as on the
+schematic, because the merged netlists hold the schematic's devices and only add capacitance.
+The difference of the two settling errors is the closest figure to its budget, at 0.046 % with
+the capacitors low at slow and cold.

@@ -76,7 +76,9 @@ Reset retiming race
 
 Second integrator kicking the comparator input
    The whole-modulator tone read 74.5 dB against 83 dB for the ideal loop over the same record,
-   with the in-band floor 10 to 20 dB above the ideal one. Saving y2 and bit over 200 cycles showed
+   with the in-band floor 10 to 20 dB above the ideal one. That run used ngspice's default reltol,
+   which the study under Simulator settings below shows to be too loose, so the 74.5 dB is partly
+   the simulator's. Saving y2 and bit over 200 cycles showed
    about one decision in ten going the wrong way for y2 up to 15 mV from vagnd. When p2 opened,
    the channel charge of the 3 um virtual-ground switch of integrator 2 landed on vg, and y2
    followed vg through C4, dropping about 17 mV just as the StrongARM evaluated; ota2 needed
@@ -85,19 +87,83 @@ Second integrator kicking the comparator input
    decisions left are within 3 mV of vagnd, where the loop shapes them like quantisation noise.
 
 Comparator decisions lost to the time step
-   The same 200 cycles also showed decisions wrong for y2 as far as 100 mV from vagnd. With
-   ngspice's default trtol of 7, a single 0.46 ns step across the clock edge carried p2, p1, the
-   StrongARM, the latch and bit from one state to the next, and the solution landed on either
-   stable state of the latch. trtol = 3 in the whole-modulator fixture removed these errors over
-   the 184 cycles checked (trtol = 5 did not). It costs about 1.5 times the time steps.
+   Saving y2 and bit over 200 cycles showed decisions wrong for y2 as far as 100 mV from vagnd.
+   With ngspice's default trtol of 7, a single 0.46 ns step across the clock edge carried p2, p1,
+   the StrongARM, the latch and bit from one state to the next, and the solution landed on either
+   stable state of the latch. At reltol = 1e-4 the steps at the edges are near 10 ps, but trtol 7
+   still let one decision go wrong 26.6 mV from vagnd in 1,000 cycles of the tone at ff_hot, where
+   trtol = 3 left none beyond 3.1 mV (the decision run of the study below). ``tone`` keeps
+   trtol = 3.
 
-CPU time of a whole-modulator run over its budget
-   A whole-modulator run is held to 0.2 s of CPU a clock cycle at tt on one core. With the default
-   trtol it cost 0.13 s (``supply``) to 0.15 s (``tone``); with trtol = 3 it costs 0.21 s in the
-   CI run of ``tone`` and ``supply``, so the 5,120-cycle tone record takes about 18 minutes and CI
-   about 20 minutes on 8 cores. We keep trtol = 3, because the decisions it saves are worth more
-   than the 5 % over budget. The clock generator and comparator hold 83 of the 144 MOS devices,
-   so a leaner comparator latch and fewer driver stages are the next place to look.
+Simulator settings
+------------------
+
+Converter figures set by the simulator
+   With ngspice's default reltol of 1e-3, the whole-modulator figures were the simulator's. The
+   first landing's CI run read 75.7 dB SQDR at tt, and the review of that landing read 52.0 dB at
+   ff_hot, with a flat in-band floor and errors in bursts. The cause is Newton convergence, not
+   the time step. Each step may leave an error of about reltol times the node voltage, and on the
+   first integrator's capacitors that error is stored and enters unshaped, like input noise.
+
+   Each whole-modulator figure was therefore run at tt and ff_hot on the schematic at several
+   settings, and against reltol = 1e-5 as the reference. CPU seconds a cycle are from ngspice's
+   own count, with six to eight runs sharing the machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - tone at tt, SQDR and HD2
+        - tone at ff_hot
+        - dc at ff_hot, +0.16 V
+        - CPU a cycle, tone at tt
+      * - reltol 1e-3, trtol 3
+        - 75.7 dB, -78 dBc
+        - 52.0 dB
+        - 0.292 %
+        - 0.21 s
+      * - reltol 1e-4, trtol 7
+        - 85.4 dB, -96.6 dBc
+        - 91.3 dB, -99.9 dBc
+        - 0.448 %
+        - 0.38 s
+      * - reltol 1e-4, trtol 3
+        - 85.9 dB, -99.1 dBc
+        - 86.8 dB, -99.1 dBc
+        -
+        - 0.48 s
+      * - reltol 1e-5, trtol 3
+        - 84.5 dB, -96.0 dBc
+        - 82.5 dB, -94.9 dBc
+        - 0.449 %
+        - 0.90 s
+
+   ``dc`` is settled at reltol = 1e-4. Its corrected means at 0 and +-0.16 V moved by at most
+   0.002 % of span from the 1e-5 run at both corners, against 0.16 % at the default reltol. The
+   corrected mean holds for any bit sequence, so a rare wrong decision does not move it either,
+   and ``dc``, ``offset`` and ``supply`` run at reltol = 1e-4 with trtol = 7. ``supply`` read
+   185.17, 185.17 and 185.14 uA at reltol 1e-3, 1e-4 and 1e-5.
+
+SQDR of one record is a draw
+   The tone's SQDR did not settle within 0.5 dB at any setting, and it can't. The loop is
+   chaotic: a perturbation of 0.1 uV rms a cycle on y1 changes the bit sequence, and the ideal
+   loop's SQDR over the same 5,120-cycle record then reads 84.8 dB mean with 1.2 dB standard
+   deviation, 82.0 to 88.8 dB over 200 draws. A change of settings is such a perturbation, so
+   single records of the same circuit differ by that spread whether or not the simulator has
+   converged. We judge the tone by whether it falls inside the ideal loop's spread. At the default
+   reltol it fell 7 to 27 standard deviations below. At reltol = 1e-4 with trtol = 3 and at 1e-5
+   every record lies inside it, while trtol 7 read 91.3 dB at ff_hot, above every ideal draw,
+   and made the wrong decision noted above. ``tone`` runs at reltol = 1e-4 with trtol = 3. Its
+   HD2, near -95 to -99 dBc, is a distortion level close to the in-band noise of one bin, so it
+   moves by a few dB from record to record as well.
+
+CPU time of the tone record
+   reltol = 1e-4 costs about twice the CPU of the default, and trtol = 3 another quarter.
+   ``.options klu`` took 12 % off in a side-by-side run of ``supply``, so every whole-modulator
+   deck uses it. The clock generator and comparator hold 83 of the 142 MOS devices left after
+   the finger merge described below, and every clock edge costs about 130 steps of 10 to 20 ps,
+   which is where the time goes. The tone record now takes 30 to 40 minutes on one core, and it
+   sets the length of CI.
 
 Benches
 -------
@@ -108,3 +174,35 @@ Supply ramp discharging the references
    50 Ohm source, and the 100 nF capacitor needed about 5 us (25 cycles) to recover, so ``dc``
    read the references 36 mV low. The decks now start from zero with ``uic``, the reference
    capacitors already charged, and a 200 ns supply ramp.
+
+Layout
+------
+
+Kit generators drawing at the origin
+   Every ``sky130::*_draw`` procedure resets the box before drawing, so a device always lands at
+   the origin, and each leaves its outline as a FIXED_BBOX property that Magic writes into the
+   GDS as a boundary. ``place_device`` draws in a scratch cell and places that by the centre of
+   its diffusion, and ``end_cell`` clears the property.
+
+A device a finger after extraction
+   Magic writes every finger as a device of its own, which made ota1 100 devices for the
+   schematic's 13 and cost the whole-modulator runs about 60 % more CPU (``supply`` at tt read
+   0.38 s a cycle against 0.24 s). ``layout/merge_fingers.tcl`` merges parallel fingers of
+   Magic's netlist into one device with nf fingers, and the modulator configuration simulates
+   that netlist. A first version merged the fingers into one wide device without nf and moved
+   the supply current from 185.4 to 196.8 uA, because the kit's models are binned on the width of
+   one finger. With nf kept it reads 185.37 uA against 185.39 uA for Magic's own netlist. The
+   settle bench at ss_hot and reltol 1e-4 read 0.0475 % on Magic's netlist and 0.0507 % on the
+   merged one, because the kit's corner shifts of the threshold scale with the inverse of the
+   device width, and the merged device has the schematic's total width. ``integrator1`` signs off
+   on Magic's netlist as it is.
+
+MIM capacitance counted twice
+   The kit's Magic rules extract the top plate's metal 4 over the metal 3 bottom plate as wiring
+   capacitance on top of the MIM model, about 17.8 fF a unit, so C1 and C2 both read 4.7 % high.
+   The ratio C2/C1 reads 4.0010, and the settling figures err on the slow side.
+
+Quad without end rows
+   The first ota1 had one dummy finger at each end of the quad's rows but none above or below.
+   A dummy row of 14 fingers now sits above and below, in the quad's tail-tied well, which took
+   the cell from 2,033 to 3,060 um2.

@@ -112,6 +112,49 @@ A second reading of the plan and the specification added the case below.
      - The offset limit holds at the worst corner, but the offset row's 30 mismatch samples run at
        typical only. A design with 14 mV at typical and 16 mV at ss_cold would pass.
      - medium
-     - The project's own row ``offset_corners`` runs the same 30 fixed-seed samples with each
-       corner's process, supply and temperature.
-     - ``offset`` under row ``offset_corners`` at all four corners. Exists.
+     - The 30 fixed-seed samples run with each corner's process, supply and temperature.
+     - The locked row ``offset`` now runs its samples at all four corners, which covers the case,
+       so the project's own row ``offset_corners`` was removed. Exists.
+
+Review of the first landing
+---------------------------
+
+A review of the first landed modulator added the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The tone figures were the simulator's. At the default reltol the tone read 75.7 dB at tt
+       and 52.0 dB at ff_hot with a flat in-band floor, where reltol = 1e-4 read 85.9 and
+       86.8 dB.
+     - high
+     - Every whole-modulator figure was run at tt and ff_hot against reltol = 1e-5. ``dc``,
+       ``offset`` and ``supply`` run at reltol = 1e-4 with trtol = 7, within 0.002 % of span of
+       the reference. One tone record's SQDR is a draw with 1.2 dB of spread, so the 0.5 dB test
+       can't be met at any setting; the tone runs at reltol = 1e-4 with trtol = 3, where its
+       records fall inside the ideal loop's spread and no decision went wrong beyond 3.1 mV. The
+       study is in the design notes, under Simulator settings.
+     - ``conversion`` and ``conversion_corners`` at all four corners. ``make convergence`` repeats
+       the comparison for ``dc``, ``offset`` and ``supply`` (and ``tone``, at hours of CPU).
+       Both exist.
+   * - D2
+     - At reltol = 1e-4 a tone run costs twice the CPU, and it now runs at four corners beside
+       120 offset samples, so CI would pass 30 minutes.
+     - medium
+     - KLU in every whole-modulator deck, trtol = 7 outside ``tone``, and the drawn cells
+       simulated with their fingers merged (Magic's netlist has a device a finger, 60 % more CPU).
+     - ``tone`` and ``supply`` print their CPU seconds a cycle. Exists. The tone record still
+       sets CI's length, which the README gives.
+   * - D3
+     - ``ota_dc`` repeated one saturation-margin block 26 times.
+     - low
+     - One loop a device model over the replicas.
+     - ``ota_dc`` reads the same figures as before the change (62.707 dB and 65.3 mV at ss_hot).
+       Exists.
