@@ -144,6 +144,12 @@ Converter figures set by the simulator
    and ``dc``, ``offset`` and ``supply`` run at reltol = 1e-4 with trtol = 7. ``supply`` read
    185.17, 185.17 and 185.14 uA at reltol 1e-3, 1e-4 and 1e-5.
 
+   With the first integrator drawn, ``tclsh benches/convergence.tcl -j 4 tt,ff_hot dc offset
+   supply`` (what ``make convergence`` runs, less the tone) compared the decks' settings with
+   reltol = 1e-5 and trtol = 3 at tt and ff_hot, nominal and two mismatch samples each. The
+   largest differences were 0.0005 % of span for ``dc``, 0.004 mV for ``offset`` and 0.019 uA
+   for ``supply``.
+
 SQDR of one record is a draw
    The tone's SQDR did not settle within 0.5 dB at any setting, and it can't. The loop is
    chaotic: a perturbation of 0.1 uV rms a cycle on y1 changes the bit sequence, and the ideal
