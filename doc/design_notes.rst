@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note is a design failure met while the modulator was built, with its cause and the fix. The
-figures come from the schematic, from the bench named in the note.
+figures come from the bench named in the note, on the schematic unless the note says that the
+drawn cells were simulated from their extracted layouts.
 
 OTA and bias
 ------------
@@ -91,9 +92,9 @@ Comparator decisions lost to the time step
    With ngspice's default trtol of 7, a single 0.46 ns step across the clock edge carried p2, p1,
    the StrongARM, the latch and bit from one state to the next, and the solution landed on either
    stable state of the latch. At reltol = 1e-4 the steps at the edges are near 10 ps, but trtol 7
-   still let one decision go wrong 26.6 mV from vagnd in 1,000 cycles of the tone at ff_hot, where
-   trtol = 3 left none beyond 3.1 mV (the decision run of the study below). ``tone`` keeps
-   trtol = 3.
+   still let one decision go wrong 26.6 mV from vagnd in 1,000 cycles of the tone at ff_hot
+   with the drawn cells extracted, where trtol = 3 left none beyond 3.1 mV. Each decision was
+   compared with the sign of y2 - vagnd 60 ns into its phase 1. ``tone`` keeps trtol = 3.
 
 Simulator settings
 ------------------
@@ -130,7 +131,7 @@ Converter figures set by the simulator
       * - reltol 1e-4, trtol 3
         - 85.9 dB, -99.1 dBc
         - 86.8 dB, -99.1 dBc
-        -
+        - not run
         - 0.48 s
       * - reltol 1e-5, trtol 3
         - 84.5 dB, -96.0 dBc
@@ -154,7 +155,7 @@ SQDR of one record is a draw
    The tone's SQDR did not settle within 0.5 dB at any setting, and it can't. The loop is
    chaotic: a perturbation of 0.1 uV rms a cycle on y1 changes the bit sequence, and the ideal
    loop's SQDR over the same 5,120-cycle record then reads 84.8 dB mean with 1.2 dB standard
-   deviation, 82.0 to 88.8 dB over 200 draws. A change of settings is such a perturbation, so
+   deviation, 82.0 to 88.8 dB over 200 draws (``python3 benches/ideal_spread.py``). A change of settings is such a perturbation, so
    single records of the same circuit differ by that spread whether or not the simulator has
    converged. We judge the tone by whether it falls inside the ideal loop's spread. At the default
    reltol it fell 7 to 27 standard deviations below. At reltol = 1e-4 with trtol = 3 and at 1e-5
@@ -168,8 +169,8 @@ CPU time of the tone record
    ``.options klu`` took 12 % off in a side-by-side run of ``supply``, so every whole-modulator
    deck uses it. The clock generator and comparator hold 83 of the 142 MOS devices left after
    the finger merge described below, and every clock edge costs about 130 steps of 10 to 20 ps,
-   which is where the time goes. The tone record now takes 30 to 40 minutes on one core, and it
-   sets the length of CI.
+   which is where the time goes. In the CI run the tone record cost 0.42 to 0.44 s a cycle, 36 to
+   38 minutes on one core, and CI took 40 minutes on 8 cores, over the 30 minutes aimed at.
 
 Benches
 -------
@@ -198,8 +199,8 @@ A device a finger after extraction
    that netlist. A first version merged the fingers into one wide device without nf and moved
    the supply current from 185.4 to 196.8 uA, because the kit's models are binned on the width of
    one finger. With nf kept it reads 185.37 uA against 185.39 uA for Magic's own netlist. The
-   settle bench at ss_hot and reltol 1e-4 read 0.0475 % on Magic's netlist and 0.0507 % on the
-   merged one, because the kit's corner shifts of the threshold scale with the inverse of the
+   settle bench at ss_hot and reltol 1e-4, on the first drawn layout, read 0.0475 % on Magic's
+   netlist and 0.0507 % on the merged one, because the kit's corner shifts of the threshold scale with the inverse of the
    device width, and the merged device has the schematic's total width. ``integrator1`` signs off
    on Magic's netlist as it is.
 

@@ -83,8 +83,9 @@ whether that test exists yet.
      - medium
      - At most 0.2 s of CPU a cycle, a shallow clock generator, tone first, Hann window on a
        coherent tone.
-     - ``supply`` and ``tone`` print their CPU seconds a cycle. Exists. They read 0.21 s at tt,
-       5 % over, for the reason given in the design notes.
+     - ``supply`` and ``tone`` print their CPU seconds a cycle. Exists. Since the simulator
+       settings were tightened (D1 below) they read 0.32 s (``supply``) and 0.42 to 0.44 s
+       (``tone``) in the CI run, so the 0.2 s aim is missed and the tone record sets CI's length.
    * - R10
      - bit was said to be valid 10 ns after the rising clk edge, but p1 starts only after the
        non-overlap gap, and at zero input y2 returns to zero every fourth cycle.
