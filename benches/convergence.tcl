@@ -11,6 +11,8 @@ set benches [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : {tone dc offset 
 set tight "reltol=1e-5 trtol=3"
 
 # figure, tolerance and unit of each bench
+# One tone record's SQDR moves by about 1.2 dB with any change of settings (benches/ideal_spread.py),
+# so its lines can read MOVES at settings that have converged.
 set watched {
     tone   sqdr_db          0.5   dB
     tone   hd2_dbc          1.0   dB

@@ -2,6 +2,7 @@ Whole modulator at DC inputs of zero and +-40 % of full scale
 * Supply ramp, four reset cycles, then 100 cycles judged by the corrected bitstream mean
 
 .include benches/modulator.inc
+* The default reltol moved the corrected mean by up to 0.16 % of span.
 .options reltol=1e-4 trtol=7 klu
 vsig vin_src vagnd_src dc 0
 

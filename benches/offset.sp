@@ -2,6 +2,7 @@ Whole modulator at zero input, input-referred offset
 * Supply ramp, four reset cycles, then the corrected mean of 100 cycles
 
 .include benches/modulator.inc
+* The default reltol moved the corrected mean by up to 0.16 % of span.
 .options reltol=1e-4 trtol=7 klu
 vsig vin_src vagnd_src dc 0
 

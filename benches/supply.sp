@@ -2,6 +2,7 @@ Whole modulator supply current while converting
 * Mean vdd current over 20 cycles at zero input, bias current included
 
 .include benches/modulator.inc
+* The default reltol moved the corrected mean by up to 0.16 % of span.
 .options reltol=1e-4 trtol=7 klu
 vsig vin_src vagnd_src dc 0
 

@@ -2,6 +2,8 @@ Whole modulator converting a -6 dBFS 2 kHz tone
 * 5,120 cycles recorded after the supply ramp and reset
 
 .include benches/modulator.inc
+* The default reltol left the SQDR to the simulator, and at trtol 7 a decision went wrong
+* 27 mV from vagnd.
 .options reltol=1e-4 trtol=3 klu
 vsig vin_src vagnd_src sin(0 0.2 2k)
 
