@@ -12,18 +12,22 @@ AMPLITUDE = 0.2
 REFERENCE = 0.4
 
 
-def bitstream(perturbation, seed, cycles=spectrum.SAMPLES):
-    """Ideal loop from reset with the tone bench's input, returning the last records' bits as +-1."""
-    total = START + cycles
-    noise = perturbation * np.random.default_rng(seed).standard_normal(total)
-    signal = AMPLITUDE * np.sin(2 * np.pi * spectrum.TONE * np.arange(total) / spectrum.FS)
+def ideal_loop(cycles, amplitude=AMPLITUDE, tone=spectrum.TONE, perturbation=0.0, seed=0):
+    """Ideal second-order loop from reset, returning every cycle's bit as +-1."""
+    noise = perturbation * np.random.default_rng(seed).standard_normal(cycles)
+    signal = amplitude * np.sin(2 * np.pi * tone * np.arange(cycles) / spectrum.FS)
     y1 = y2 = 0.0
-    bits = np.empty(total)
-    for n in range(total):
+    bits = np.empty(cycles)
+    for n in range(cycles):
         level = REFERENCE if y2 >= 0 else -REFERENCE
         bits[n] = 1.0 if level > 0 else -1.0
         y2, y1 = y2 + 0.5 * (y1 - 0.5 * level), y1 + 0.25 * (signal[n] - level) + noise[n]
-    return bits[-cycles:]
+    return bits
+
+
+def bitstream(perturbation, seed, cycles=spectrum.SAMPLES):
+    """The tone bench's record of the ideal loop: its last cycles after the start-up ones."""
+    return ideal_loop(START + cycles, perturbation=perturbation, seed=seed)[-cycles:]
 
 
 def main():

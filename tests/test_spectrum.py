@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import ideal_spread  # noqa: E402
 import spectrum  # noqa: E402
 
 FS = 5.12e6
@@ -24,14 +25,7 @@ def sine(amplitude, bin_index, count=N, phase=0.0):
 
 def modulator(cycles, amplitude=0.2, tone=2e3):
     """Ideal second-order loop from reset, returning the bits as +-1."""
-    y1 = y2 = 0.0
-    bits = np.empty(cycles)
-    for n in range(cycles):
-        d = 0.4 if y2 >= 0 else -0.4
-        bits[n] = d / 0.4
-        u = amplitude * math.sin(2 * math.pi * tone * n / FS)
-        y1, y2 = y1 + 0.25 * (u - d), y2 + 0.5 * (y1 - 0.5 * d)
-    return bits
+    return ideal_spread.ideal_loop(cycles, amplitude, tone)
 
 
 def write_bits(path, bits, vdd=1.8, extra_column=False):
