@@ -171,6 +171,9 @@ CPU time of the tone record
    the finger merge described below, and every clock edge costs about 130 steps of 10 to 20 ps,
    which is where the time goes. In the CI run the tone record cost 0.42 to 0.44 s a cycle, 36 to
    38 minutes on one core, and CI took 40 minutes on 8 cores, over the 30 minutes aimed at.
+   The first run on the CI machine failed after 2,723 s, and the part of its output on record
+   does not name the failing item. The tone takes 38 minutes here, so a machine 15 % slower
+   reaches the 45-minute time-out, and the bench now has 80 minutes.
 
 Benches
 -------
