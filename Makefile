@@ -2,10 +2,11 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator design convergence layout merged test pytest signoff pending clean
+.PHONY: all modulator design convergence layout merged cosim logic sweep plots test pytest signoff pending clean
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,7 +15,7 @@ DRAWN := ota1 caps1 sw1
 all: modulator
 
 # whole modulator at typical
-modulator:
+modulator: cosim
 	$(SIGNOFF) sim signoff/dsm.toml tone --corner tt
 	$(SIGNOFF) sim signoff/dsm.toml dc --corner tt
 	$(SIGNOFF) sim signoff/dsm.toml supply --corner tt
@@ -27,7 +28,7 @@ design:
 	done
 
 # whole-modulator figures against a run at tighter tolerances, tt and ff_hot (hours of CPU)
-convergence:
+convergence: cosim
 	tclsh benches/convergence.tcl -j 8
 
 # drawn cells of the first integrator, .mag and .gds in build/layout
@@ -48,7 +49,36 @@ build/merged/%.spice: build/layout/%.gds layout/merge_fingers.tcl
 	$(SIGNOFF) extract signoff/integrator1.toml $*
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
-test: pytest layout merged signoff pending
+# control logic as the Icarus image that ngspice's d_cosim loads in the whole-modulator benches
+cosim: build/cosim/dsm_ctrl.vvp
+
+build/cosim/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
+	@mkdir -p build/cosim
+	$(IVERILOG) -g2012 -o $@ rtl/dsm_ctrl.sv
+
+# control logic benches and its flow, then the model's level sweep
+logic:
+	$(SIGNOFF) sim signoff/dsm.toml logic --corner tt
+	$(SIGNOFF) sim signoff/dsm.toml flow --corner tt
+
+sweep:
+	tclsh benches/model_sweep.tcl
+
+# datasheet curves from benches at tt; the tone record alone takes about 40 minutes
+PLOTS := build/plots
+plots: cosim layout
+	$(SIGNOFF) sim signoff/dsm.toml loop1 --corner tt --out $(PLOTS)/loop1
+	$(SIGNOFF) sim signoff/integrator1.toml settle --corner tt --out $(PLOTS)/settle
+	$(SIGNOFF) sim signoff/dsm.toml model --corner tt --out $(PLOTS)/model
+	$(SIGNOFF) sim signoff/dsm.toml tone --corner tt --out $(PLOTS)/tone
+	tclsh benches/model_sweep.tcl $(PLOTS)/model/spec/model/tt/parameters.txt
+	$(PYTHON) doc/plots.py --loop1 $(PLOTS)/loop1/spec/loop1/tt/loop1.txt \
+		--settle $(PLOTS)/settle/spec/settle/tt/settle.txt \
+		--tone $(PLOTS)/tone/spec/tone/tt/bits.txt \
+		--model $(PLOTS)/model/spec/model/tt/bits_sndr.txt \
+		--sweep build/model_sweep/sndr_vs_level.csv
+
+test: pytest layout merged cosim signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

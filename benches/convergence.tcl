@@ -8,7 +8,7 @@ if {[lindex $argv 0] eq "-j"} {
 }
 set corners [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt,ff_hot"}]
 set benches [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : {tone dc offset supply}}]
-set tight "reltol=1e-5 trtol=3"
+set tight "reltol=1e-5 trtol=3 xtrtol=3"
 
 # figure, tolerance and unit of each bench
 # One tone record's SQDR moves by about 1.2 dB with any change of settings (benches/ideal_spread.py),

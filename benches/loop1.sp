@@ -59,5 +59,7 @@ let ugf_mhz = unity/1e6
 echo "gain_db = $&lowgain"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+* curve for the datasheet
+wrdata loop1.txt loopmag loopphase
 .endc
 .end

@@ -1,5 +1,5 @@
-* Whole modulator in its bench: supply ramp, references, clock, reset and output load
-* The deck that includes this defines vsig from vin_src to vagnd_src and sets its own options.
+* Whole modulator in its bench: supply ramp, references, clock, control logic and output load
+* The deck that includes this defines vsig from vin_src to vagnd_src, drives en and sets its own options.
 
 .include cells/integrator1.spice
 .include cells/integrator2.spice
@@ -28,9 +28,11 @@ rcm vcmi_src vcmi 50
 ccm vcmi 0 100n ic={vcmi}
 ib vdd ibias 10u
 
-* clock, and reset released on the falling clk edge of cycle 10
+* clock, and rst_n released a quarter cycle before the falling clk edge of cycle 6
+* dsm_ctrl counts four falling edges from there and drops rst on the falling edge of cycle 10.
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 {vdd} {10.5*tclk} {vdd} {10.5*tclk+0.5n} 0)
-rrst rst_src rst 50
+vrst_n rst_n 0 pwl(0 0 {6.25*tclk} 0 {6.25*tclk+0.5n} {vdd})
 cbit bit 0 10f
+
+.include benches/dsm_ctrl.inc

@@ -3,10 +3,12 @@ Whole modulator at zero input, input-referred offset
 
 .include benches/modulator.inc
 * The default reltol moved the corrected mean by up to 0.16 % of span.
-.options reltol=1e-4 trtol=7 klu
+* xtrtol keeps trtol, which ngspice otherwise cuts to 1 in a deck with XSPICE devices.
+.options reltol=1e-4 trtol=7 xtrtol=7 klu
 vsig vin_src vagnd_src dc 0
+ven en 0 {vdd}
 
-.save v(bit) v(xdut.y1) v(vrefp) v(vrefn) v(vagnd) v(vdd)
+.save v(bit) v(xdut.y1) v(vrefp) v(vrefn) v(vagnd) v(vdd) v(rst)
 .control
 let tclk = 195.3125n
 let first = 16
@@ -21,6 +23,12 @@ meas tran refp avg v(vrefp) from=$&t0 to=$&t1
 meas tran refn avg v(vrefn) from=$&t0 to=$&t1
 meas tran agnd avg v(vagnd) from=$&t0 to=$&t1
 meas tran supply avg v(vdd) from=$&t0 to=$&t1
+let half = supply/2
+
+* rst from dsm_ctrl, expected on the falling clk edge of cycle 10
+meas tran rst_fall when v(rst)=$&half fall=1
+let rst_fall_cycles = rst_fall/tclk
+echo "rst_fall_cycles = $&rst_fall_cycles"
 
 * feedback level of each cycle, read late in phase 2
 let total = 0
@@ -29,7 +37,7 @@ let k = 0
 while k < cycles
   let ts = (first + k)*tclk + 150n
   meas tran level find v(bit) at=$&ts
-  if level > supply/2
+  if level > half
     let total = total + refp - agnd
     let ones = ones + 1
   else

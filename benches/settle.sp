@@ -75,6 +75,10 @@ while late < 2
   alterparam late = $&late
   reset
   tran 0.5n $&tstop
+  if late = 0
+    * waveform for the datasheet
+    wrdata settle.txt v(y1) v(xint1.vg)
+  end
 
   * cycle 20 then cycle 35, each with its stretched phase 2
   let stretch = 0

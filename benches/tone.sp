@@ -4,10 +4,13 @@ Whole modulator converting a -6 dBFS 2 kHz tone
 .include benches/modulator.inc
 * The default reltol left the SQDR to the simulator, and at trtol 7 a decision went wrong
 * 27 mV from vagnd.
-.options reltol=1e-4 trtol=3 klu
+* xtrtol keeps trtol, which ngspice otherwise cuts to 1 in a deck with XSPICE devices.
+.options reltol=1e-4 trtol=3 xtrtol=3 klu
 vsig vin_src vagnd_src sin(0 0.2 2k)
+ven en 0 {vdd}
 
-.save v(bit)
+.save v(bit) v(bit_out)
+.csparam half_vdd = {vdd/2}
 .control
 * record from cycle 16, 150 ns after each rising clk edge
 let tclk = 195.3125n
@@ -18,7 +21,17 @@ tran $&tclk $&tstop $&tstart uic
 let cycles_run = 16 + cycles
 echo "cycles_run = $&cycles_run"
 rusage time
-linearize v(bit)
+linearize v(bit) v(bit_out)
+
+* bit_out is bit retimed on the falling clk edge and must equal it at every sample
+let differs = (v(bit) gt half_vdd) ne (v(bit_out) gt half_vdd)
+let retime_errors = mean(differs)*length(differs)
+echo "retime_errors = $&retime_errors"
+if retime_errors gt 0
+  echo "Error: bit_out differs from bit in $&retime_errors cycles"
+  quit 1
+end
+
 wrdata bits.txt v(bit)
 .endc
 .end

@@ -52,8 +52,9 @@ whether that test exists yet.
      - high
      - Mid-rail gates at most 5 kOhm over 0.45 to 1.3 V at ss_cold, with longer nfet_01v8_lvt
        devices.
-     - ``switches`` sweeps every gate at each corner. Exists. The slow-and-cold crossing run of
-       ``dc`` with +0.05 V on the supply is not run yet and is on the pending list.
+     - ``switches`` sweeps every gate at each corner, and the slow-and-cold crossing run of ``dc``
+       with 0.05 V added to its inputs is recorded in the crossing runs (within 0.23 % of span).
+       Both exist.
    * - R6
      - A pfet_01v8 quad of 0.5 um or longer leaves the tail in triode at ss_cold and 1.62 V, and
        the wide-swing mirror's diode side is short of headroom the same way.
@@ -66,7 +67,10 @@ whether that test exists yet.
        with runs of 32 to 36, so inputs that convert correctly would be reset.
      - medium
      - Linear range +-0.26 V; threshold 64 from the model with clipping integrators.
-     - Logic bench and model sweep. Not built yet; on the pending list.
+     - ``logic`` runs dsm_ctrl around the model with clipping integrators: no ovl at 0.9 of full
+       scale, DC of either sign and a tone, and one ovl with a two-cycle rst every 70 cycles at
+       1.05 of full scale. ``make sweep`` records the longest run against input level. Both
+       exist.
    * - R8
      - During reset the comparator returns the same bit every cycle, so a long reset raised ovl,
        and a counter not cleared kept rst high for good. rst launched on the rising edge had
@@ -74,9 +78,11 @@ whether that test exists yet.
      - medium
      - Run counter held at zero while rst is high and for four cycles after; rst launched on the
        falling clk edge.
-     - Logic bench. Not built yet; on the pending list. The clock generator retimes rst through a
-       master latch open in phase 2 and a slave open in phase 1; ``phases`` checks that rsti moves
-       only at the start of phase 1.
+     - ``logic``: rst_n low for 64 cycles with a constant bit gives no ovl and rst falls four
+       cycles after release, 70 identical bits while converting give one two-cycle rst and one ovl
+       pulse, and every register changes on the falling edge only. The clock generator retimes rst
+       through a master latch open in phase 2 and a slave open in phase 1; ``phases`` checks that
+       rsti moves only at the start of phase 1. Both exist.
    * - R9
      - About 220 devices and 300 or more steps a cycle make the 5,120-cycle tone run 22 to 39
        minutes. A shorter record reads 6 dB low on the ideal loop.

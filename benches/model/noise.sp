@@ -1,0 +1,92 @@
+Model parameters: sampled noise of C1 and C3 in each phase
+* Each network is one phase of one integrator with its switches held by DC gate levels: the
+* sampling phase with the input on an ideal source, and the integration phase (vrefp path) with
+* the OTA closed through its integrating capacitor. The noise on the sampling capacitor, integrated
+* over frequency, is what the capacitor holds when its switches open. There is no periodic noise
+* analysis in ngspice, so this is an estimate.
+
+.include cells/integrator1.spice
+.include cells/integrator2.spice
+
+* supplies, bias and references
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+xbias vdd 0 ibias vbn vbnc vbp vbpc bias
+vrp vrefp_src 0 {vrefp}
+rrp vrefp_src vrefp 50
+crp vrefp 0 100n
+vrn vrefn_src 0 {vrefn}
+rrn vrefn_src vrefn 50
+crn vrefn 0 100n
+vag vagnd_src 0 {vagnd}
+rag vagnd_src vagnd 50
+cag vagnd 0 100n
+vcm vcmi_src 0 {vcmi}
+rcm vcmi_src vcmi 50
+ccm vcmi 0 100n
+vin vin 0 dc {vagnd} ac 1
+vy1 y1 0 {vagnd}
+
+* C1 sampling vin in phase 1
+xsw1a vdd 0 vin vrefp vrefn vcmi vagnd c1a_s c1b_s vg_s out_s vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd sw1
+xcap1a c1a_s c1b_s vg_s out_s 0 caps1
+lvg1a vg_s vcmi 1e9
+lout1a out_s vagnd 1e9
+
+* C1 into ota1 in phase 2
+xsw1b vdd 0 vin vrefp vrefn vcmi vagnd c1a_i c1b_i vg_i out_i 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sw1
+xcap1b c1a_i c1b_i vg_i out_i 0 caps1
+xota1 vdd 0 vcmi vg_i out_i vbn vbnc vbp vbpc ota1
+cw1 out_i 0 26f
+* The servo sets the operating point through the inductor and is open at every analysed frequency.
+eservo1 servo1 vcmi out_i vagnd 100
+lservo1 servo1 vg_i 1e9
+
+* C3 and C3d sampling in phase 1
+xsw2a vdd 0 y1 vrefp vrefn vcmi vagnd c3a_s c3da_s c3b_s vg2_s out2_s vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd sw2
+xcap2a c3a_s c3da_s c3b_s vg2_s out2_s caps2
+lvg2a vg2_s vcmi 1e9
+lout2a out2_s vagnd 1e9
+
+* C3 and C3d into ota2 in phase 2
+xsw2b vdd 0 y1 vrefp vrefn vcmi vagnd c3a_i c3da_i c3b_i vg2_i out2_i 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd sw2
+xcap2b c3a_i c3da_i c3b_i vg2_i out2_i caps2
+xota2 vdd 0 vcmi vg2_i out2_i vbn vbnc vbp vbpc ota2
+cw2 out2_i 0 60f
+eservo2 servo2 vcmi out2_i vagnd 100
+lservo2 servo2 vg2_i 1e9
+
+* charge on the shared plate of C3 and C3d, in volts on C3 (C3d = C3/2)
+eq3s q3s 0 poly(2) c3a_s c3b_s c3da_s c3b_s 0 1 0.5
+eq3i q3i 0 poly(2) c3a_i c3b_i c3da_i c3b_i 0 1 0.5
+
+.control
+let band = 0
+let c1_sample = 0
+let c1_integrate = 0
+let c3_sample = 0
+let c3_integrate = 0
+
+noise v(c1a_s,c1b_s) vin dec 10 1k 10g
+let c1_sample = noise2.onoise_total
+noise v(c1a_i,c1b_i) vin dec 10 1k 10g
+let c1_integrate = noise4.onoise_total
+noise v(q3s) vin dec 10 1k 10g
+let c3_sample = noise6.onoise_total
+noise v(q3i) vin dec 10 1k 10g
+let c3_integrate = noise8.onoise_total
+
+let noise1 = 1e6*sqrt(c1_sample^2 + c1_integrate^2)
+let noise2 = 1e6*sqrt(c3_sample^2 + c3_integrate^2)
+let part = 1e6*c1_sample
+echo "c1_sample_uv_rms = $&part"
+let part = 1e6*c1_integrate
+echo "c1_integrate_uv_rms = $&part"
+let part = 1e6*c3_sample
+echo "c3_sample_uv_rms = $&part"
+let part = 1e6*c3_integrate
+echo "c3_integrate_uv_rms = $&part"
+echo "noise1_uv_rms = $&noise1"
+echo "noise2_uv_rms = $&noise2"
+.endc
+.end
