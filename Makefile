@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator design convergence layout merged cosim logic sweep plots test pytest signoff pending clean
+.PHONY: all modulator design convergence layout merged cosim logic sweep spread plots test pytest signoff pending clean
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -64,6 +64,10 @@ logic:
 sweep:
 	tclsh benches/model_sweep.tcl
 
+# spread of the model's tone record at each corner of the last signoff run
+spread:
+	tclsh benches/model_spread.tcl $(wildcard build/signoff/dsm/spec/model/*/parameters.txt)
+
 # datasheet curves from benches at tt; the tone record alone takes about 40 minutes
 PLOTS := build/plots
 plots: cosim layout
@@ -75,7 +79,7 @@ plots: cosim layout
 	$(PYTHON) doc/plots.py --loop1 $(PLOTS)/loop1/spec/loop1/tt/loop1.txt \
 		--settle $(PLOTS)/settle/spec/settle/tt/settle.txt \
 		--tone $(PLOTS)/tone/spec/tone/tt/bits.txt \
-		--model $(PLOTS)/model/spec/model/tt/bits_sndr.txt \
+		--model $(PLOTS)/model/spec/model/tt/bits_record.txt \
 		--sweep build/model_sweep/sndr_vs_level.csv
 
 test: pytest layout merged cosim signoff pending

@@ -185,6 +185,46 @@ Supply ramp discharging the references
    read the references 36 mV low. The decks now start from zero with ``uic``, the reference
    capacitors already charged, and a 200 ns supply ramp.
 
+Control logic in the benches
+   dsm_ctrl runs in Icarus inside ngspice through d_cosim, and four things broke on the way. Any
+   deck with an XSPICE device runs at trtol = 1 unless ``xtrtol`` is set, which cost 73 % more CPU
+   a cycle in ``supply`` (0.60 s against 0.35 s), so every whole-modulator deck repeats its trtol
+   as xtrtol. Icarus runs only once in an ngspice process ("This VVP simulation has already run"),
+   so ``dc`` converts its three inputs in one transient, each after a reset of its own through en.
+   Without a timescale in the module, Icarus took its time unit as 1 s, the logic never advanced
+   and rst never fell; ``rtl/dsm_ctrl.sv`` now carries its timescale. ngspice lowers the case of a
+   quoted model string, so the image's path reaches d_cosim through a link in the run folder and
+   never as the project's own path. Every whole-modulator deck checks that the logic ran: ``dc``,
+   ``offset`` and ``supply`` measure the fall of rst, and ``tone`` compares bit_out with bit at
+   every sample. With a missing or broken image each of them fails.
+
+Model
+-----
+
+Second harmonic from the first integrator's settling
+   The first model took e+ and e- of the first integrator as fixed fractions of every step, and
+   read the tone record 4.5 dB below the transistors at ss_cold, with its HD2 3 to 8 dB above
+   theirs. Setting e- equal to e+ in the model took its HD2 to -117 dBc, so the asymmetry of the two
+   feedback paths set it. The parameter deck now reads each path at the full and the half reference
+   step and fits the error as a fraction that follows the step (slewing, then linear settling) plus
+   a fixed charge, which shifts that path's feedback level and makes no harmonic. The first
+   integrator's vrefn path then keeps almost nothing of its step, and the vrefp path about 0.02 to
+   0.04 %. The record SQDR now lands within 2.4 dB of the transistors at every corner, and the
+   model's HD2 is still 3 to 6 dB above theirs. Whether the vrefp error follows the step size or
+   the level that y1 starts from needs a third point in the deck, which it does not have yet.
+
+Record gap at ff_hot
+   In the CI run the transistor tone record read 85.4 dB at ff_hot and the model's record 81.7 dB,
+   3.7 dB apart, against the 3 dB that the comparison allows. Both are single draws. ``make spread``
+   runs the model on 30 nearby records, each with a 0.1 uV Gaussian added to the input, far below
+   the circuit's noise, and at ff_hot they read 84.3 +- 1.9 dB (81.0 to 87.4 dB), with the plain
+   record among the lowest. The transistor record lies 1.1 dB above that mean, and at the other
+   corners the gap is 1.3 dB or less. ff_hot has the widest spread of the four corners (0.4 to
+   0.8 dB elsewhere) and the largest integrator offset (-4.2 mV). A DC offset of a few millivolts
+   moves the loop's idle tones near the band edge, which may be why, but that was not checked
+   further. No mechanism was found missing from the model for this gap, and the transistor record
+   was not repeated with other draws, which costs 47 minutes of CPU each.
+
 Layout
 ------
 

@@ -44,8 +44,9 @@ whether that test exists yet.
      - high
      - abs(e+ - e-) under 0.05 % at every corner. The model takes e+ and e- as separate step
        scalings.
-     - ``settle`` prints e+, e- and their difference, ``tone`` prints its second-harmonic level.
-       The model bench is not built yet and is on the pending list.
+     - ``settle`` prints e+, e- and their difference, ``tone`` prints its second-harmonic level,
+       and ``model`` reads each feedback path's settling from its own deck at two step sizes and
+       prints the model's second harmonic beside its SNDR. All three exist.
    * - R5
      - At ss_cold and 1.62 V both halves of a mid-rail transmission gate are near or below
        threshold, so a 2 kOhm budget there can't be met.
@@ -90,8 +91,9 @@ whether that test exists yet.
      - At most 0.2 s of CPU a cycle, a shallow clock generator, tone first, Hann window on a
        coherent tone.
      - ``supply`` and ``tone`` print their CPU seconds a cycle. Exists. Since the simulator
-       settings were tightened (D1 below) they read 0.32 s (``supply``) and 0.42 to 0.44 s
-       (``tone``) in the CI run, so the 0.2 s aim is missed and the tone record sets CI's length.
+       settings were tightened (D1 below) and dsm_ctrl joined the benches they read 0.35 s
+       (``supply``) and up to 0.59 s (``tone``), so the 0.2 s aim is missed, the tone record sets
+       CI's length, and both stand on the pending list.
    * - R10
      - bit was said to be valid 10 ns after the rising clk edge, but p1 starts only after the
        non-overlap gap, and at zero input y2 returns to zero every fourth cycle.

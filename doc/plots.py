@@ -73,22 +73,23 @@ def bits_of(path, samples):
 
 def spectra(transistor_path, model_path, model_samples, folder):
     figure, axis = plt.subplots(figsize=SIZE)
-    for path, samples, label in ((model_path, model_samples, "model"),
+    for path, samples, label in ((model_path, model_samples, "model, noise off"),
                                  (transistor_path, spectrum.SAMPLES, "transistors")):
         bits = bits_of(path, samples)
         power = spectrum.power_spectrum(bits)
         frequency = np.arange(len(power)) * spectrum.FS / len(bits)
         figures = spectrum.measure(bits)
         axis.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30),
-                      label=f"{label}, {len(bits)} cycles, SQDR {figures['sqdr_db']:.1f} dB", linewidth=0.6)
+                      label=f"{label}, SQDR {figures['sqdr_db']:.1f} dB, HD2 {figures['hd2_dbc']:.1f} dBc",
+                      linewidth=0.6)
     axis.axvline(spectrum.BAND, color="grey", linewidth=0.5)
     axis.set_xlim(500, spectrum.FS / 2)
     axis.set_ylim(-180, 0)
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("power per bin (dB of full-scale square wave)")
+    axis.set_ylabel("power per bin (dB)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(loc="lower right")
-    axis.set_title("-6 dBFS 2 kHz tone at tt, Hann window")
+    axis.set_title("-6 dBFS 2 kHz tone at tt, 5,120 cycles, Hann window")
     save(figure, folder, "spectrum_tt.png")
 
 
@@ -113,7 +114,7 @@ def main(argv=None):
     parser.add_argument("--settle", help="wrdata file of the settle bench")
     parser.add_argument("--tone", help="bits.txt of the tone bench")
     parser.add_argument("--model", help="bitstream of the model bench, same format")
-    parser.add_argument("--model-samples", type=int, default=81920)
+    parser.add_argument("--model-samples", type=int, default=spectrum.SAMPLES)
     parser.add_argument("--sweep", help="CSV of the model's level sweep")
     parser.add_argument("--out", default=os.path.dirname(os.path.abspath(__file__)))
     arguments = parser.parse_args(argv)

@@ -387,27 +387,23 @@ module dsm_ctrl_tb;
         cycles(500);
         overload(-1.05 * FULL_SCALE, "overload_negative");
 
-        // 70 identical bits while converting
+        // 70 identical bits while converting, zeros then ones
         vin = 0.0;
         cycles(500);
-        first = edge_count;
-        forced_run(1'b0, 70, 1'b0);
-        cycles(200);
-        check(count_ovl(first, edge_count) == 1, "forced_70_zeros_one_ovl",
-              $sformatf("%0d ovl pulses", count_ovl(first, edge_count)));
-        check(count_rst_rises(first, edge_count) == 1, "forced_70_zeros_one_reset",
-              $sformatf("%0d rst rises", count_rst_rises(first, edge_count)));
-        cycles(300);
-        first = edge_count;
-        forced_run(1'b1, 70, 1'b0);
-        cycles(200);
-        check(count_ovl(first, edge_count) == 1, "forced_70_ones_one_ovl",
-              $sformatf("%0d ovl pulses", count_ovl(first, edge_count)));
-        check(count_rst_rises(first, edge_count) == 1, "forced_70_ones_one_reset",
-              $sformatf("%0d rst rises", count_rst_rises(first, edge_count)));
+        for (int level = 0; level < 2; level++) begin
+            first = edge_count;
+            forced_run(level[0], 70, 1'b0);
+            cycles(200);
+            check(count_ovl(first, edge_count) == 1,
+                  $sformatf("forced_70_%s_one_ovl", level ? "ones" : "zeros"),
+                  $sformatf("%0d ovl pulses", count_ovl(first, edge_count)));
+            check(count_rst_rises(first, edge_count) == 1,
+                  $sformatf("forced_70_%s_one_reset", level ? "ones" : "zeros"),
+                  $sformatf("%0d rst rises", count_rst_rises(first, edge_count)));
+            cycles(300);
+        end
 
         // run length boundary, a closed run of 63 and one of 64
-        cycles(300);
         first = edge_count;
         forced_run(!bit_trace[edge_count - 1], 63, 1'b1);
         cycles(100);

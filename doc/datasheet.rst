@@ -1,0 +1,432 @@
+Second-order delta-sigma modulator
+==================================
+
+The modulator converts one single-ended audio channel into a one-bit stream at 5.12 MHz. Its
+20 kHz band is oversampled 128 times, and a second-order loop shapes the quantisation noise out of
+that band, so a decimation filter after it can deliver at least 72 dB SNDR. It is built for the
+microphone channel of a cochlear-implant speech processor on SKY130 1.8 V devices and draws about
+185 uA.
+
+The analog core ``dsm`` contains two stray-insensitive switched-capacitor integrators around
+folded-cascode OTAs, a cascode bias generator, a non-overlapping clock generator and a StrongARM
+comparator that selects the feedback reference. The synthesised control logic ``dsm_ctrl``
+sequences the reset, retimes the bit and detects overload.
+
+Block diagram
+-------------
+
+::
+
+             vrefp/vrefn                  vrefp/vrefn
+                  |                            |
+   vin --> sw1 + caps1 --> ota1 --y1--> sw2 + caps2 --> ota2 --y2--> comparator --> bit
+            C1 1.5 pF      C2 6 pF       C3 0.5 pF      C4 1 pF          |  |
+                                         C3d 0.25 pF                    fp fn (feedback select)
+   clk ----------------+--> clkgen --> p1, p1d, p2, p2d, rsti
+                       |                 ^
+                       |                 | rst
+   rst_n, en --> dsm_ctrl <------------- bit
+                       |
+                       +--> bit_out, ovl
+   ibias --> bias --> vbn, vbnc, vbp, vbpc
+
+In each clock cycle the comparator decides from y2 at the start of phase 1, and both integrators
+take their charge in phase 2. With voltages measured from vagnd, d = +0.4 V when bit is 1 and
+-0.4 V when it is 0:
+
+    y1[n+1] = y1[n] + a1 (u[n] - d[n])           a1 = C1/C2 = 1/4
+    y2[n+1] = y2[n] + a2 (y1[n] - b2 d[n])       a2 = C3/C4 = 1/2, b2 = C3d/C3 = 1/2
+
+The noise transfer function is (1 - z^-1)^2. The density of ones in the bitstream is
+0.5 + (vin - vagnd)/0.8 V, so full scale is 0.4 V peak around vagnd.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 70 C
+   * - Clock clk
+     - 5.12 MHz, 50 % duty
+   * - vrefp, vrefn, vagnd
+     - 1.3 V, 0.5 V, 0.9 V, each through at most 50 Ohm with 100 nF to ground
+   * - vcmi
+     - 0.45 V (OTA input common mode)
+   * - ibias
+     - 10 uA into the pin
+   * - Input vin
+     - vagnd +-0.4 V full scale, linear to +-0.26 V (-3.5 dBFS), source at most 100 Ohm
+
+Ports
+-----
+
+The analog core ``dsm``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - vin
+     - analog in
+     - 0.9 V +-0.4 V
+     - sampled on 1.5 pF every cycle
+   * - vrefp, vrefn
+     - reference in
+     - 1.3 V, 0.5 V
+     - each draws up to 1.4 pC a cycle
+   * - vagnd
+     - reference in
+     - 0.9 V
+     -
+   * - vcmi
+     - reference in
+     - 0.45 V
+     - OTA input common mode
+   * - ibias
+     - bias in
+     - 10 uA into the pin
+     - NMOS diode, about 0.6 V
+   * - clk
+     - digital in
+     - 5.12 MHz
+     - phase 1 follows the rising edge
+   * - rst
+     - digital in
+     - high resets both integrators
+     - from dsm_ctrl; retimed inside to the start of phase 1
+   * - bit
+     - digital out
+     - 0 or vdd
+     - valid from the decision, at most 40 ns after the rising clk edge, to the next decision
+
+The control logic ``dsm_ctrl`` (standard cells of sky130_fd_sc_hd):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Notes
+   * - clk
+     - in
+     - the modulator clock; every register changes on its falling edge
+   * - rst_n
+     - in
+     - low resets the logic at once and holds the modulator in reset; release it away from the
+       falling clk edge
+   * - en
+     - in
+     - low holds the modulator in reset, sampled on the falling edge
+   * - bit_in
+     - in
+     - ``bit`` of dsm
+   * - rst
+     - out
+     - to ``rst`` of dsm
+   * - bit_out
+     - out
+     - the bitstream, ``bit`` retimed on the falling clk edge
+   * - ovl
+     - out
+     - one-cycle pulse on overload
+
+Operation
+---------
+
+rst is high while rst_n or en is low and for four clock cycles after both are high. It falls on a
+falling clk edge, and the clock generator then releases the integrators at the start of the next
+phase 1. The first bits after the release carry the start-up of the loop. In the benches, rst_n rises
+at 6.25 cycles, rst falls at 10.5 cycles and the bitstream is used from cycle 16.
+
+bit_out follows bit by half a clock cycle. A receiver that samples it on the rising clk edge gets
+the decision of the cycle before.
+
+An input beyond full scale saturates the integrators, and the bitstream then holds one value. After
+64 identical bits dsm_ctrl raises rst for two cycles, which empties both integrators, and pulses
+ovl. The run counter restarts four cycles after rst falls, so a reset never counts as overload. The
+threshold was set with the model and its clipping integrators. At 0.9 of full scale the longest run
+is 26 bits for a positive DC input, 32 for a negative one and 28 for a tone, and at 1.05 of full
+scale every bit is equal (``make sweep`` at tt). So ovl never fires below 0.9 of full scale and
+fires every 70 cycles at 1.05.
+
+Performance
+-----------
+
+Every figure below comes from one run of ``signoff run signoff/dsm.toml`` and ``signoff run
+signoff/integrator1.toml`` in CI (the clean-clone run named in the README, which also gives the
+limits of each row). "Transistors" means the whole modulator in ngspice with ota1, caps1 and sw1
+simulated from their extracted layouts (capacitance only) and every other block from its
+schematic, with dsm_ctrl in Icarus through d_cosim. "Model" means the real-number model with the
+parameters that the block decks measured at that corner, on the same netlists. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 10 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Run
+   * - SNDR in 20 kHz, -6 dBFS 2 kHz tone, 81,920 cycles with noise
+     - at least 72 dB
+     - 79.1
+     - 78.8
+     - 78.6
+     - 78.0
+     - model
+   * - SQDR on the 5,120-cycle tone record
+     - at least 72 dB
+     - 83.8
+     - 83.6
+     - 85.3
+     - 85.4
+     - tone, transistors
+   * - SQDR on the same record, noise off
+     -
+     - 82.5
+     - 83.6
+     - 84.1
+     - 81.7
+     - model
+   * - SQDR over 30 nearby records, mean +- sigma
+     -
+     - 82.9 +- 0.8
+     - 83.6 +- 0.4
+     - 84.3 +- 0.6
+     - 84.3 +- 1.9
+     - model (``make spread``)
+   * - second harmonic on the record (dBc)
+     -
+     - -96.2
+     - -90.5
+     - -94.7
+     - -98.4
+     - tone, transistors
+   * - second harmonic on the record, noise off (dBc)
+     -
+     - -94.3
+     - -85.5
+     - -88.4
+     - -95.1
+     - model
+   * - DC tracking at 0 and +-40 % of full scale, % of span
+     - at most 1 %
+     - 0.41
+     - 0.31
+     - 0.32
+     - 0.56
+     - dc, transistors
+   * - model against transistors on the same DC means, % of span
+     - at most 0.5 %
+     - 0.015
+     - 0.009
+     - 0.004
+     - 0.030
+     - agreement
+   * - input-referred offset, mean +-3 sigma of 30 mismatch samples (mV)
+     - +-15 mV
+     - -8.3 to 1.3
+     - -7.7 to 2.3
+     - -7.4 to 2.1
+     - -9.2 to 0.0
+     - offset, transistors
+   * - first integrator settling after a full reference step, % of the step
+     - at most 0.1 %
+     - 0.044
+     - 0.053
+     - 0.048
+     - 0.042
+     - settle, transistors
+   * - e+ and e- (vrefp and vrefn steps), %
+     -
+     - 0.044, 0.013
+     - 0.053, 0.011
+     - 0.048, 0.009
+     - 0.042, 0.011
+     - settle, transistors
+   * - OTA DC gain over +-0.3 V, least of both OTAs (dB)
+     - at least 60 dB
+     - 66.4
+     - 65.8
+     - 62.7
+     - 65.1
+     - ota_dc, transistors
+   * - ota1 phase margin (deg) and unity-gain frequency (MHz)
+     - at least 60 deg
+     - 72.5, 33.7
+     - 76.6, 32.3
+     - 75.8, 29.2
+     - 67.9, 34.3
+     - loop1, transistors
+   * - ota2 phase margin (deg)
+     - at least 60 deg
+     - 85.1
+     - 96.9
+     - 93.5
+     - 80.0
+     - loop2, transistors
+   * - noise estimate at the first integrator's input, rms a cycle (uV)
+     -
+     - 149.9
+     - 132.7
+     - 151.6
+     - 172.6
+     - model
+   * - latest change of bit after the rising clk edge, zero input (ns)
+     -
+     - 1.9
+     - 2.9
+     - 2.6
+     - 1.7
+     - dc, transistors
+   * - supply current while converting (uA)
+     - at most 300 uA
+     - 185.3
+     -
+     -
+     -
+     - supply, transistors
+
+The SNDR row of the specification is read from the model at every corner and the stretch target
+of 80 dB at tt is missed by 0.9 dB. The model's SNDR lies under its noise-off record
+because the estimated noise, most of it ota1's in phase 2, costs 3 to 5 dB.
+
+The curves below are drawn by ``doc/plots.py`` from the benches' outputs, and ``make plots``
+runs them all again. The spectrum comes from the tone and model benches of the CI run at tt. The
+level sweep is ``benches/model_sweep.tcl`` with that run's tt parameters. The loop gain and the
+settling waveform come from ``signoff sim`` of ``loop1`` (dsm) and ``settle`` (integrator1) at tt,
+which printed the same figures as the CI run.
+
+One 5,120-cycle record's SQDR is a draw from a spread of about 1.2 dB, because the loop is chaotic
+(84.8 +- 1.2 dB for the ideal loop over the same record), so transistor and model records can
+differ by that much with nothing missing from the model. The model's second harmonic reads 3 to
+6 dB above the transistors', from the first integrator's vrefp-path settling, which the model takes
+from its block deck as a fraction of each step.
+
+.. image:: spectrum_tt.png
+
+The model's record above runs with its noise off, on the tone bench's timing (rst falls on the
+falling clk edge of cycle 10, the record starts at cycle 16). ngspice's devices are silent in a
+transient, so the transistor record holds quantisation noise and distortion only.
+
+.. image:: sndr_level.png
+
+SNDR against input level comes from the model at tt with noise (81,920 cycles, a 2 kHz tone in
+bin 32). It peaks at 80.8 dB at -2 dBFS. Above about -1 dBFS the integrators clip and the SNDR
+collapses, and at full scale the bitstream holds runs of hundreds of equal bits.
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis, so the model's noise is an estimate from ``.noise`` on each
+phase network of each integrator, with its switches held by DC gate levels. The noise voltage on
+the sampling capacitor, integrated from 1 kHz to 10 GHz, is taken as what the capacitor holds when
+its switches open, and the model adds it as a Gaussian sample every cycle at the integrator's
+input (fixed seed). At tt, C1 holds 46.8 uV rms from sampling and 142.4 uV rms from the
+integration phase, where ota1's noise dominates, so the first integrator adds 149.9 uV rms a cycle.
+Taken as white, 1/128 of that power falls in the band, 13.2 uV rms, which alone would allow
+80.6 dB SNR at -6 dBFS. The second integrator's 308 uV rms is shaped by the first and costs
+little. The estimate integrates ota1's flicker noise into a white sample, so it is a coarse one.
+
+.. image:: ota1_loop.png
+
+ota1's loop gain at tt is broken at its inverting input inside the phase-2 network, with the real
+switches, capacitors and wire loads.
+
+.. image:: integrator1_settling.png
+
+The drawn first integrator, simulated from Magic's extracted netlist at tt, takes a full reference
+step in each direction with one phase 2 stretched. The virtual ground kicks by about 0.6 V when
+p2d closes, and y1 follows it through C2 before ota1 pulls it back.
+
+Layout
+------
+
+.. image:: integrator1_layout.png
+
+The first integrator is drawn from the kit's device generators by Magic Tcl scripts. The three
+cells sit side by side as caps1, sw1 and ota1, with the virtual-ground switch at the end of sw1
+next to caps1's top-plate ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring capacitance
+   * - ota1
+     - 3,060 um2
+     - 499 fF
+   * - caps1
+     - 13,192 um2
+     - 513 fF
+   * - sw1
+     - 800 um2
+     - 140 fF
+   * - core (the three cells' areas added)
+     - 17,051 um2
+     -
+
+Drawn and extracted, the first integrator settles within 0.039 % (tt), 0.053 % (ss_cold),
+0.048 % (ss_hot) and 0.041 % (ff_hot) of a full step on Magic's netlists (``signoff run
+signoff/integrator1.toml``), with no DRC error in Magic's or KLayout's rules and all three cells
+matched in LVS. The extraction counts the MIM top plate's metal over its bottom plate again, so
+C1 and C2 read 4.7 % high while their ratio holds.
+
+Control logic
+-------------
+
+dsm_ctrl synthesises to 17 flip-flops and 60 other cells, 857 um2 of sky130_fd_sc_hd before
+placement. The stock OpenROAD flow (``benches/flow.tcl``) places and routes it on a 60 um by 60 um
+die in about 1.2 minutes, with both library corners in one session, and OpenSTA then times the
+routed block one corner at a time with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - self-checking testbench around dsm_ctrl and the model (``logic``)
+     - 0 failed checks
+   * - reset test in Icarus, unknown outputs after reset
+     - 0
+   * - violations after detailed routing
+     - 0
+   * - worst slack at ss, 100 C, 1.60 V (setup or hold)
+     - 0.852 ns (hold)
+   * - worst slack at ff, -40 C, 1.95 V (setup or hold)
+     - 0.225 ns (hold)
+
+The kit's Liberty corners lie near the modulator's range without matching it (ss at 1.60 V and
+100 C, ff at 1.95 V and -40 C), because the kit has no library at 1.62 V and 70 C or at 1.98 V
+and 0 C. rst_n and en are not synchronised inside the block, so their release
+may land a cycle early or late, which moves the start of conversion by one cycle and nothing
+else.
+
+Limitations
+-----------
+
+- The transistor figures come from ngspice transients, where devices are silent, so the whole
+  modulator's SNDR is known only through the model and its .noise estimate.
+- The model's second harmonic reads 3 to 6 dB above the transistors'.
+- A whole-modulator run costs 0.34 s (``supply``) to 0.55 s (``tone``) of CPU a cycle, above the
+  0.2 s aimed at.
+- Only the first integrator is drawn. The second integrator, the bias, the clock generator, the
+  comparator and dsm_ctrl's placement beside the core are schematic or flow results.
