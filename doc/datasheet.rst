@@ -32,7 +32,7 @@ Block diagram
 
 In each clock cycle the comparator decides from y2 at the start of phase 1, and both integrators
 take their charge in phase 2. With voltages measured from vagnd, d = +0.4 V when bit is 1 and
--0.4 V when it is 0:
+-0.4 V when it is 0::
 
     y1[n+1] = y1[n] + a1 (u[n] - d[n])           a1 = C1/C2 = 1/4
     y2[n+1] = y2[n] + a2 (y1[n] - b2 d[n])       a2 = C3/C4 = 1/2, b2 = C3d/C3 = 1/2
@@ -159,15 +159,16 @@ An input beyond full scale saturates the integrators, and the bitstream then hol
 ovl. The run counter restarts four cycles after rst falls, so a reset never counts as overload. The
 threshold was set with the model and its clipping integrators. At 0.9 of full scale the longest run
 is 26 bits for a positive DC input, 32 for a negative one and 28 for a tone, and at 1.05 of full
-scale every bit is equal (``make sweep`` at tt). So ovl never fires below 0.9 of full scale and
-fires every 70 cycles at 1.05.
+scale every bit is equal (``make sweep`` at tt). The logic testbench runs dsm_ctrl around the
+model and checks that ovl stays low at 0.9 of full scale, DC of either sign and a tone, and fires
+every 70 cycles at 1.05.
 
 Performance
 -----------
 
 Every figure below comes from one run of ``signoff run signoff/dsm.toml`` and ``signoff run
-signoff/integrator1.toml`` in CI (the clean-clone run named in the README, which also gives the
-limits of each row). "Transistors" means the whole modulator in ngspice with ota1, caps1 and sw1
+signoff/integrator1.toml`` in the clean-clone run of ``.ci/run`` on commit 78996d4, which
+passed both (SIGNOFF PASS). "Transistors" means the whole modulator in ngspice with ota1, caps1 and sw1
 simulated from their extracted layouts (capacitance only) and every other block from its
 schematic, with dsm_ctrl in Icarus through d_cosim. "Model" means the real-number model with the
 parameters that the block decks measured at that corner, on the same netlists. Corners are tt
@@ -426,7 +427,7 @@ Limitations
 - The transistor figures come from ngspice transients, where devices are silent, so the whole
   modulator's SNDR is known only through the model and its .noise estimate.
 - The model's second harmonic reads 3 to 6 dB above the transistors'.
-- A whole-modulator run costs 0.34 s (``supply``) to 0.55 s (``tone``) of CPU a cycle, above the
+- A whole-modulator run costs 0.34 s (``supply``) and 0.46 to 0.55 s (``tone``) of CPU a cycle, above the
   0.2 s aimed at.
 - Only the first integrator is drawn. The second integrator, the bias, the clock generator, the
   comparator and dsm_ctrl's placement beside the core are schematic or flow results.

@@ -223,7 +223,7 @@ Record gap at ff_hot
    0.8 dB elsewhere) and the largest integrator offset (-4.2 mV). A DC offset of a few millivolts
    moves the loop's idle tones near the band edge, which may be why, but that was not checked
    further. No mechanism was found missing from the model for this gap, and the transistor record
-   was not repeated with other draws, which costs 47 minutes of CPU each.
+   was not repeated with other draws, which costs 40 to 47 minutes of CPU each.
 
 Layout
 ------

@@ -92,7 +92,7 @@ whether that test exists yet.
        coherent tone.
      - ``supply`` and ``tone`` print their CPU seconds a cycle. Exists. Since the simulator
        settings were tightened (D1 below) and dsm_ctrl joined the benches they read 0.35 s
-       (``supply``) and up to 0.59 s (``tone``), so the 0.2 s aim is missed, the tone record sets
+       (``supply``) and 0.46 to 0.55 s (``tone``), so the 0.2 s aim is missed, the tone record sets
        CI's length, and both stand on the pending list.
    * - R10
      - bit was said to be valid 10 ns after the rising clk edge, but p1 starts only after the

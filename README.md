@@ -38,7 +38,7 @@ function is (1 - z^-1)^2. Full scale is 0.4 V peak around vagnd = 0.9 V.
 
 ## Results
 
-Every figure below was printed by the clean-clone run of `.ci/run` on this revision (`signoff run
+Every figure below was printed by the clean-clone run of `.ci/run` on commit 78996d4 (`signoff run
 signoff/dsm.toml` and `signoff run signoff/integrator1.toml`). In the whole-modulator and block
 benches, ota1, caps1 and sw1 are simulated from their extracted layouts (capacitance only, ota1
 and sw1 with their fingers merged), and every other block from its schematic with junction areas
@@ -89,8 +89,9 @@ comes from the model with its .noise-based estimate of the sampled noise. The da
 (`doc/datasheet.rst`) gives the curves and how the noise was estimated, and the design notes give
 the convergence study and the model's comparison with the transistors.
 
-A tone record costs 0.52 to 0.55 s of CPU a clock cycle, about 47 minutes on one core, and sets
-the length of CI, which took about 62 minutes on 8 cores. That is over the 30 minutes aimed at; the
+A tone record costs 0.46 to 0.55 s of CPU a clock cycle (the same deck in two CI runs on a shared
+machine), 40 to 47 minutes on one core, and sets the length of CI, which took 50 minutes (3,016 s)
+on 8 cores in the run above. That is over the 30 minutes aimed at; the
 clock generator and comparator, which hold 83 of the 142 MOS devices, are where CPU can still be
 won.
 
