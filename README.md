@@ -39,7 +39,7 @@ function is (1 - z^-1)^2. Full scale is 0.4 V peak around vagnd = 0.9 V.
 ## Results
 
 Every figure below was printed by the clean-clone run of `.ci/run` on commit 78996d4 (`signoff run
-signoff/dsm.toml` and `signoff run signoff/integrator1.toml`). In the whole-modulator and block
+signoff/dsm.toml` and `signoff run signoff/integrator1.toml`, both ending SIGNOFF PASS). In the whole-modulator and block
 benches, ota1, caps1 and sw1 are simulated from their extracted layouts (capacitance only, ota1
 and sw1 with their fingers merged), and every other block from its schematic with junction areas
 on every device and estimated wire loads between the blocks; dsm_ctrl runs in Icarus through
