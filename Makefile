@@ -56,11 +56,12 @@ build/cosim/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
 	@mkdir -p build/cosim
 	$(IVERILOG) -g2012 -o $@ rtl/dsm_ctrl.sv
 
-# control logic benches and its flow, then the model's level sweep
+# control logic benches and its flow
 logic:
 	$(SIGNOFF) sim signoff/dsm.toml logic --corner tt
 	$(SIGNOFF) sim signoff/dsm.toml flow --corner tt
 
+# model: SNDR against level, longest runs against DC level
 sweep:
 	tclsh benches/model_sweep.tcl
 
