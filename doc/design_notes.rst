@@ -175,6 +175,49 @@ CPU time of the tone record
    does not name the failing item. The tone takes 38 minutes here, so a machine 15 % slower
    reaches the 45-minute time-out, and the bench now has 80 minutes.
 
+Time steps set by the clock generator
+   The tone deck that ``signoff sim signoff/dsm.toml tone --corner tt`` writes, with the drawn
+   first integrator, was cut to 316 cycles and run with ngspice's ``rusage everything``. A cycle
+   took 328 accepted and 125 rejected time points at 3.5 Newton iterations each, and 58 % of the
+   time went to evaluating the devices. The clock generator alone, in a deck of its own with its
+   wire loads and 20 to 100 fF more on each of its outputs for the switch gates, took 271 accepted and 109
+   rejected time points a cycle, 82 % and 87 % of the whole modulator's. Each clock edge runs a
+   serial chain of about ten stage transitions (the inverted clock, the ending phase's start node
+   and its four signals one after another, then the other phase's start node and its four
+   signals), each resolved in steps of 10 to 20 ps,
+   and every device of the modulator is evaluated at each of those steps. The lever left is a
+   clock generator whose signals switch together rather than in series, which has not been tried.
+
+   Beside ``klu`` above, the 316-cycle deck was run with these changes. The first and the last
+   each ran side by side with the deck as it stands, and Gear beside the bypass run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Time points
+        - CPU
+        - Outcome
+      * - ``d_cosim`` and its bridges removed, rst from a source
+        - 2 % fewer
+        - no change
+        - the control logic costs nothing measurable
+      * - ``.options method=gear``
+        - 36 % more
+        - about 30 % more
+        - not used
+      * - ``.options bypass=1``
+        - the same
+        - 13 % less
+        - tone records inside the ideal loop's spread, not adopted yet
+
+   With ``bypass=1`` the whole 5,120-cycle tone record read 85.7 dB SQDR and -106 dBc HD2 at tt
+   and 84.8 dB and -97.1 dBc at ff_hot, both inside the ideal loop's spread, at 0.44 s a cycle
+   against 0.51 s for the deck as it stands in the CI run on commit 31efd5c that shared the
+   machine with them. It is not in the decks yet: the ``dc``, ``offset`` and ``supply`` comparison
+   of ``make convergence`` has not been run with it, and it would move every whole-modulator
+   figure that the README and the datasheet quote.
+
 Benches
 -------
 
