@@ -179,14 +179,15 @@ Time steps set by the clock generator
    The tone deck that ``signoff sim signoff/dsm.toml tone --corner tt`` writes, with the drawn
    first integrator, was cut to 316 cycles and run with ngspice's ``rusage everything``. A cycle
    took 328 accepted and 125 rejected time points at 3.5 Newton iterations each, and 58 % of the
-   time went to evaluating the devices. The clock generator alone, in a deck of its own with its
-   wire loads and 20 to 100 fF more on each of its outputs for the switch gates, took 271 accepted and 109
-   rejected time points a cycle, 82 % and 87 % of the whole modulator's. Each clock edge runs a
-   serial chain of about ten stage transitions (the inverted clock, the ending phase's start node
-   and its four signals one after another, then the other phase's start node and its four
-   signals), each resolved in steps of 10 to 20 ps,
-   and every device of the modulator is evaluated at each of those steps. The lever left is a
-   clock generator whose signals switch together rather than in series, which has not been tried.
+   time went to evaluating the devices and loading the matrix (ngspice's load time). The clock
+   generator alone, from its schematic in a deck of its own with its wire loads and 20 to 100 fF
+   more on each of its outputs for the switch gates, took 271 accepted and 109 rejected time points
+   a cycle, 82 % and 87 % of the whole modulator's. Each clock edge runs a serial chain of about
+   ten stage transitions (the inverted clock, the ending phase's start node and its four signals
+   one after another, then the other phase's start node and its four signals), each resolved in
+   steps of 10 to 20 ps, and every device of the modulator is evaluated at each of those steps. The
+   lever left is a clock generator whose signals switch together rather than in series, which has
+   not been tried.
 
    Beside ``klu`` above, the 316-cycle deck was run with these changes. The first and the last
    each ran side by side with the deck as it stands, and Gear beside the bypass run:

@@ -92,10 +92,12 @@ the convergence study and the model's comparison with the transistors.
 A tone record costs 0.46 to 0.55 s of CPU a clock cycle (the same deck in two CI runs on a shared
 machine), 40 to 47 minutes on one core, and sets the length of CI, which took 50 minutes (3,016 s)
 on 8 cores in the run above, and 53 minutes (3,191 s) in a clean-clone run on commit 31efd5c that
-shared the machine with two other tone records. That is over the 30 minutes aimed at. The clock
-generator alone sets 82 % of the time steps of a whole-modulator run, through the serial chain of
-stage transitions at each clock edge; device bypass in ngspice took 13 % off a shortened tone run
-and is not in the decks yet. The design notes list what was measured and tried.
+shared the machine with two other tone records, and 46 minutes (2,757 s) on commit 0644a06 with the
+machine to itself. That is over the 30 minutes aimed at. In a 316-cycle tone run at tt with the
+first integrator extracted, the clock generator alone (from its schematic) sets 82 % of the time
+steps, through the serial chain of stage transitions at each clock edge; device bypass in ngspice
+took 13 % off a shortened tone run and is not in the decks yet. The design notes list what was
+measured and tried.
 
 ## First integrator layout
 
