@@ -21,9 +21,15 @@ if {![regexp -line {^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$} $text 
     puts stderr "cpu_per_cycle: no analysis time in $logfile"
     exit 2
 }
-if {$cycles <= 0} {
-    puts stderr "cpu_per_cycle: cycle count $cycles"
+if {![string is double -strict $cycles] || ![string is double -strict $seconds]} {
+    puts stderr "cpu_per_cycle: unreadable cycle count $cycles or time $seconds"
     exit 2
 }
+if {$cycles <= 0 || $seconds < 0} {
+    puts stderr "cpu_per_cycle: cycle count $cycles, time $seconds"
+    exit 2
+}
+
+# ngspice can print a whole number of seconds, and Tcl divides two integers as integers
 puts "cpu_s = $seconds"
-puts [format "cpu_s_per_cycle = %.4g" [expr {$seconds / $cycles}]]
+puts [format "cpu_s_per_cycle = %.4g" [expr {double($seconds) / $cycles}]]
