@@ -5,9 +5,11 @@
 // path in use, a fixed charge for that path, and clipping at the OTA swing. Voltages are measured
 // from vagnd.
 //
-// The defaults are the block decks' readings at tt. +params=FILE replaces them all from `name value`
-// lines (every name below, no others), +noiseless turns the sampled noise off and +seed=N picks
-// its draw.
+// The first integrator's input carries two kinds of noise: a white sample a cycle for the sampled
+// noise, and the first OTA's flicker as a correlated 1/f sequence (dsm_flicker, below) that the
+// integrator takes like an input offset. The defaults are the block decks' readings at tt.
+// +params=FILE replaces them all from `name value` lines (every name below, no others), +noiseless
+// turns all noise off and +seed=N picks its draw.
 
 `timescale 1ns / 1ps
 
@@ -78,6 +80,9 @@ module dsm_model (
     real noise1_uv_rms = 150.0;
     real noise2_uv_rms = 308.0;
 
+    // first OTA's flicker, rms over 20 Hz to 20 kHz at the first integrator's input
+    real flicker1_uv_rms = 12.6;
+
     // inverse gain 1/A(y) = g0 + g1 y + g2 y^2 of each OTA
     real g1_0, g1_1, g1_2;
     real g2_0, g2_1, g2_2;
@@ -85,6 +90,8 @@ module dsm_model (
     bit noise_on = 1'b1;
     integer seed = 1;
     logic reset_active;
+
+    dsm_flicker flicker ();
 
     function automatic real inverse_gain(input real gain_db);
         return 10.0 ** (-gain_db / 20.0);
@@ -138,7 +145,7 @@ module dsm_model (
     endfunction
 
     // parameter file
-    localparam int PARAMETER_COUNT = 33;
+    localparam int PARAMETER_COUNT = 34;
     string parameter_names [PARAMETER_COUNT] = '{
         "reference_high_v",
         "reference_low_v",
@@ -172,7 +179,8 @@ module dsm_model (
         "int1_charge_plus_uv",
         "int1_charge_minus_uv",
         "int2_charge_plus_uv",
-        "int2_charge_minus_uv"
+        "int2_charge_minus_uv",
+        "flicker1_uv_rms"
     };
 
     task automatic set_parameter(input int index, input real value);
@@ -210,6 +218,7 @@ module dsm_model (
             30: int1_charge_minus_uv = value;
             31: int2_charge_plus_uv = value;
             32: int2_charge_minus_uv = value;
+            33: flicker1_uv_rms = value;
         endcase
     endtask
 
@@ -260,6 +269,7 @@ module dsm_model (
         check_parameters();
         if ($test$plusargs("noiseless")) noise_on = 1'b0;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        if (noise_on) flicker.start(flicker1_uv_rms, seed);
         fit_gain(ota1_gain_db, ota1_gain_high_db, ota1_gain_low_db, g1_0, g1_1, g1_2);
         fit_gain(ota2_gain_db, ota2_gain_high_db, ota2_gain_low_db, g2_0, g2_1, g2_2);
 
@@ -277,7 +287,7 @@ module dsm_model (
 
     // phase 2: charge transfer
     always @(negedge clk) begin
-        real d, u, x, target, distance, next1, next2;
+        real d, u, x, target, distance, next1, next2, drift;
 
         if (reset_active) begin
             y1 <= 0.0;
@@ -287,7 +297,8 @@ module dsm_model (
             u = vin + int1_offset_mv * 1e-3;
             x = y1 + int2_offset_mv * 1e-3;
             if (noise_on) begin
-                u += noise1_uv_rms * 1e-12 * $dist_normal(seed, 0, 1000000);
+                flicker.step(seed, drift);
+                u += drift + noise1_uv_rms * 1e-12 * $dist_normal(seed, 0, 1000000);
                 x += noise2_uv_rms * 1e-12 * $dist_normal(seed, 0, 1000000);
             end
 
@@ -309,5 +320,68 @@ module dsm_model (
             y2 <= clip(next2, ota2_swing_low_v, ota2_swing_high_v);
         end
     end
+
+endmodule
+
+
+// Flicker noise of the first OTA as a sum of first-order low-pass sections, each driven by its own
+// Gaussian samples, one step a clock cycle. The poles are spread evenly on a log scale from 2 Hz to
+// 200 kHz with drives that fall as 1/sqrt(pole), so the sum has a 1/f density over the audio band
+// (0.15 dB ripple). The sum is scaled from its own analytic density, so the power from 20 Hz to
+// 20 kHz is exactly the level given to start().
+
+module dsm_flicker;
+
+    localparam real CLOCK_HZ = 5.12e6;
+    localparam real BAND_LOW_HZ = 20.0;
+    localparam real BAND_HIGH_HZ = 20e3;
+    localparam real LOWEST_POLE_HZ = 2.0;
+    localparam real POLES_PER_DECADE = 2.0;
+    localparam int SECTIONS = 11;
+    localparam real PI = 3.141592653589793;
+
+    real feedback [SECTIONS];
+    real drive [SECTIONS];
+    real state [SECTIONS];
+    real scale = 0.0;
+
+    // Power from 20 Hz to 20 kHz of x[n] = a x[n-1] + w[n] with unit-variance w. Its one-sided
+    // density is 2T / (1 - 2a cos(theta) + a^2), whose integral over theta is a closed form.
+    function automatic real band_power(input real a);
+        real ratio, low, high;
+        ratio = (1.0 + a) / (1.0 - a);
+        low = $atan(ratio * $tan(PI * BAND_LOW_HZ / CLOCK_HZ));
+        high = $atan(ratio * $tan(PI * BAND_HIGH_HZ / CLOCK_HZ));
+        return 2.0 / (PI * (1.0 - a * a)) * (high - low);
+    endfunction
+
+    // Sections start from their stationary spread, because the slowest takes 80 ms to settle,
+    // longer than the records.
+    task automatic start(input real level_uv_rms, inout integer seed);
+        real pole, total;
+        if (!(level_uv_rms > 0.0))
+            $fatal(1, "dsm_flicker: flicker level %g uV rms is not positive", level_uv_rms);
+
+        total = 0.0;
+        for (int k = 0; k < SECTIONS; k++) begin
+            pole = LOWEST_POLE_HZ * 10.0 ** (k / POLES_PER_DECADE);
+            feedback[k] = $exp(-2.0 * PI * pole / CLOCK_HZ);
+            drive[k] = (1.0 - feedback[k]) / $sqrt(pole);
+            total += drive[k] * drive[k] * band_power(feedback[k]);
+        end
+        scale = level_uv_rms * 1e-6 / $sqrt(total);
+
+        for (int k = 0; k < SECTIONS; k++)
+            state[k] = drive[k] / $sqrt(1.0 - feedback[k] * feedback[k]) * 1e-6 * $dist_normal(seed, 0, 1000000);
+    endtask
+
+    task step(inout integer seed, output real sample);
+        sample = 0.0;
+        for (int k = 0; k < SECTIONS; k++) begin
+            state[k] = feedback[k] * state[k] + drive[k] * 1e-6 * $dist_normal(seed, 0, 1000000);
+            sample += state[k];
+        end
+        sample *= scale;
+    endtask
 
 endmodule

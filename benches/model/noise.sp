@@ -1,9 +1,12 @@
-Model parameters: sampled noise of C1 and C3 in each phase
+Model parameters: sampled noise of C1 and C3 in each phase, and the first integrator's in-band noise
 * Each network is one phase of one integrator with its switches held by DC gate levels: the
 * sampling phase with the input on an ideal source, and the integration phase (vrefp path) with
 * the OTA closed through its integrating capacitor. The noise on the sampling capacitor, integrated
 * over frequency, is what the capacitor holds when its switches open. There is no periodic noise
-* analysis in ngspice, so this is an estimate.
+* analysis in ngspice, so this is an estimate. The last run takes the first integrator's phase-2
+* network over the audio band, where v(c1a_i,c1b_i) is ota1's input noise at the virtual ground.
+* Its flicker is handed on every cycle like an offset, so it is the in-band noise at the
+* integrator's input with gain 1, and noise_inband1.txt holds every device's part of it.
 
 .include cells/integrator1.spice
 .include cells/integrator2.spice
@@ -38,7 +41,8 @@ xsw1b vdd 0 vin vrefp vrefn vcmi vagnd c1a_i c1b_i vg_i out_i 0 vdd 0 vdd vdd 0 
 xcap1b c1a_i c1b_i vg_i out_i 0 caps1
 xota1 vdd 0 vcmi vg_i out_i vbn vbnc vbp vbpc ota1
 cw1 out_i 0 26f
-* The servo sets the operating point through the inductor and is open at every analysed frequency.
+* The servo sets the operating point through the inductor and is open at every analysed frequency
+* (1e15 H in the in-band run).
 eservo1 servo1 vcmi out_i vagnd 100
 lservo1 servo1 vg_i 1e9
 
@@ -88,5 +92,16 @@ let part = 1e6*c3_integrate
 echo "c3_integrate_uv_rms = $&part"
 echo "noise1_uv_rms = $&noise1"
 echo "noise2_uv_rms = $&noise2"
+
+* in band, first integrator
+* At 1e9 H the servo loop resonates near 20 Hz, on the band edge, so the in-band run raises the
+* inductor. The run starts at 20 Hz because noise2 integrates from the first frequency.
+alter lservo1 = 1e15
+let inband1 = 0
+noise v(c1a_i,c1b_i) vin dec 10 20 20k 1
+let inband1 = 1e6*noise10.onoise_total
+echo "inband1_uv_rms = $&inband1"
+set filetype=ascii
+write noise_inband1.txt all
 .endc
 .end

@@ -4,6 +4,7 @@ namespace eval model {
     variable root [pwd]
     variable library {bias ota1 ota2 sw1 sw2 caps1 caps2 clkgen comparator}
     variable a1 0.25
+    variable contributors ""
 }
 
 proc model::fail {message} {
@@ -125,6 +126,139 @@ proc model::need {figures names deck} {
     }
 }
 
+# Subcircuit lines of netlist files as cell -> instance -> tokens, with "" for the top level.
+# ngspice keeps the first definition of a subcircuit, so a later one is skipped here too.
+proc model::netlist_instances {paths} {
+    set cells [dict create]
+    foreach path $paths {
+        if {[catch {open $path} handle]} {
+            fail "can't read $path"
+        }
+        set text [string tolower [read $handle]]
+        close $handle
+        regsub -all {\n\+} $text " " text
+
+        set cell ""
+        set skip 0
+        foreach line [split $text "\n"] {
+            set tokens [regexp -all -inline {\S+} $line]
+            set first [lindex $tokens 0]
+            if {$first eq ".subckt"} {
+                set cell [lindex $tokens 1]
+                set skip [dict exists $cells $cell]
+            } elseif {$first eq ".ends"} {
+                set cell ""
+                set skip 0
+            } elseif {!$skip && [string match {[xmr]*} $first]} {
+                dict set cells $cell $first $tokens
+            }
+        }
+    }
+    return $cells
+}
+
+# The subcircuit that an instance line calls: its last token that is not a parameter
+proc model::called_cell {tokens} {
+    foreach token [lreverse [lrange $tokens 1 end]] {
+        if {[string first = $token] < 0} {
+            return $token
+        }
+    }
+    return ""
+}
+
+# Group of one noise source of ngspice's integrated noise plot. A MOS part
+# (onoise_total.m.xota1.x3.msky130_fd_pr__nfet_01v8.1overf) goes to the cell that holds the
+# transistor and its gate net (ota1_vbn), a resistor part (onoise_total_rrp_thermal) to the resistor.
+proc model::noise_group {name cells} {
+    if {[regexp {^onoise_total\.m\.(.*)\.[^.]+\.[^.]+$} $name -> path]} {
+        set cell ""
+        set instances [split $path .]
+        foreach instance [lrange $instances 0 end-1] {
+            if {![dict exists $cells $cell $instance]} {
+                fail "noise source $name: no $instance in [expr {$cell eq "" ? "the deck" : $cell}]"
+            }
+            set cell [called_cell [dict get $cells $cell $instance]]
+        }
+        set device [lindex $instances end]
+        if {![dict exists $cells $cell $device]} {
+            fail "noise source $name: no $device in $cell"
+        }
+        return ${cell}_[lindex [dict get $cells $cell $device] 2]
+    }
+    if {[regexp {^onoise_total_(.+)_[^_]+$} $name -> resistor]} {
+        return $resistor
+    }
+    fail "noise source $name can't be placed"
+}
+
+# In-band noise of the first integrator from the deck's noise_inband1.txt (ngspice ascii, one
+# point): the total, its flicker and the rest in uV rms, and each group's flicker and total power
+# in uV^2.
+proc model::inband_noise {path deck netlist} {
+    if {[catch {open $path} handle]} {
+        fail "can't read $path"
+    }
+    set text [read $handle]
+    close $handle
+    set start [string first "\nVariables:\n" $text]
+    set middle [string first "\nValues:\n" $text]
+    if {$start < 0 || $middle < $start} {
+        fail "$path is not an ngspice ascii file"
+    }
+    set variables [string range $text $start+12 $middle]
+    set values [string range $text $middle+9 end]
+    set names {}
+    foreach line [split $variables "\n"] {
+        if {[regexp {^\s*\d+\s+(\S+)} $line -> name]} {
+            regexp {^v\((.*)\)$} $name -> name
+            lappend names [string tolower $name]
+        }
+    }
+    set numbers [lrange [regexp -all -inline {\S+} $values] 1 end]
+    if {[llength $numbers] != [llength $names]} {
+        fail "$path holds [llength $names] names and [llength $numbers] values"
+    }
+    set noise [dict create]
+    foreach name $names number $numbers {
+        dict set noise $name $number
+    }
+    if {![dict exists $noise onoise_total]} {
+        fail "$path holds no onoise_total"
+    }
+    set total [expr {1e6 * [dict get $noise onoise_total]}]
+
+    # A device's own total is the name that its parts extend, and lies just before them in order.
+    set sources [lsort [lsearch -all -inline [dict keys $noise] onoise_total?*]]
+    set parts {}
+    foreach name $sources next [lrange $sources 1 end] {
+        if {[string first $name. $next] != 0 && [string first ${name}_ $next] != 0} {
+            lappend parts $name
+        }
+    }
+
+    set cells [netlist_instances [list $netlist $deck]]
+    set flicker 0.0
+    set sum 0.0
+    set groups [dict create]
+    foreach name $parts {
+        set power [expr {(1e6 * [dict get $noise $name]) ** 2}]
+        set part_flicker [expr {[string match *1overf $name] ? $power : 0.0}]
+        set group [noise_group $name $cells]
+        lassign {0.0 0.0} group_flicker group_total
+        if {[dict exists $groups $group]} {
+            lassign [dict get $groups $group] group_flicker group_total
+        }
+        dict set groups $group [list [expr {$group_flicker + $part_flicker}] [expr {$group_total + $power}]]
+        set flicker [expr {$flicker + $part_flicker}]
+        set sum [expr {$sum + $power}]
+    }
+    if {abs($sum - $total ** 2) > 0.01 * $total ** 2} {
+        fail "in-band noise parts add up to [expr {sqrt($sum)}] uV, not $total uV"
+    }
+    return [list $total [expr {sqrt($flicker)}] [expr {sqrt($total ** 2 - $flicker)}] $groups]
+}
+
 # Size that the residual() form of the model weighs: the step itself while it settles linearly,
 # and past the knee (slew * tau) one more e-fold of error for every knee of slewing.
 proc model::step_weight {size knee} {
@@ -176,7 +310,12 @@ proc model::measure {path} {
     need $comparator {comparator_offset_mv} comparator
 
     set noise [run_deck noise benches/model/noise.sp]
-    need $noise {noise1_uv_rms noise2_uv_rms} noise
+    need $noise {noise1_uv_rms noise2_uv_rms inband1_uv_rms} noise
+    lassign [inband_noise [file join [work_dir] noise_inband1.txt] [file join [work_dir] noise.sp] \
+        [environment SIGNOFF_NETLIST]] inband flicker thermal groups
+    if {abs($inband - [value $noise inband1_uv_rms]) > 1e-3 * $inband} {
+        fail "noise_inband1.txt holds $inband uV in band, the deck printed [value $noise inband1_uv_rms] uV"
+    }
 
     set high [expr {[environment SIGNOFF_VREFP] - [environment SIGNOFF_VAGND]}]
     set low [expr {[environment SIGNOFF_VREFN] - [environment SIGNOFF_VAGND]}]
@@ -229,6 +368,39 @@ proc model::measure {path} {
     dict set printed comparator_offset_mv [value $comparator comparator_offset_mv]
     dict set printed noise_uv_rms [value $noise noise1_uv_rms]
     dict set printed noise2_uv_rms [value $noise noise2_uv_rms]
+
+    # in-band noise of ota1, with the flicker share of each of its gate nets
+    lappend parameters flicker1_uv_rms $flicker
+    dict set printed flicker1_uv_rms $flicker
+    dict set printed thermal1_uv_rms $thermal
+    set ota1_gates {}
+    dict for {instance tokens} [dict get [netlist_instances [list [environment SIGNOFF_NETLIST]]] ota1] {
+        if {[string match sky130_fd_pr__*fet* [called_cell $tokens]]} {
+            lappend ota1_gates [lindex $tokens 2]
+        }
+    }
+    foreach gate [lsort -unique $ota1_gates] {
+        dict set printed flicker1_share_ota1_${gate}_pct 0.0
+    }
+    set other 0.0
+    dict for {group entry} $groups {
+        set share [expr {100.0 * [lindex $entry 0] / $flicker ** 2}]
+        if {[dict exists $printed flicker1_share_${group}_pct]} {
+            dict set printed flicker1_share_${group}_pct $share
+        } else {
+            set other [expr {$other + $share}]
+        }
+    }
+    dict set printed flicker1_share_other_pct $other
+
+    set ranked [lsort -real -decreasing -index 1 [lmap {group entry} $groups {list $group [lindex $entry 1]}]]
+    set largest {}
+    foreach entry [lrange $ranked 0 4] {
+        lassign $entry group power
+        lappend largest [format "%s %.2f uV (%.1f %%)" $group [expr {sqrt($power)}] \
+            [expr {100.0 * $power / $inband ** 2}]]
+    }
+    variable contributors [join $largest {, }]
 
     set handle [open $path w]
     foreach {name value} $parameters {
