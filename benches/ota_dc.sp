@@ -55,10 +55,12 @@ xr1ma1 xota1.folda cm xota1.tail xota1.tail prep w=12 l=0.8
 xr1ma2 xota1.folda cm xota1.tail xota1.tail prep w=12 l=0.8
 xr1mb1 xota1.foldb inn1 xota1.tail xota1.tail prep w=12 l=0.8
 xr1mb2 xota1.foldb inn1 xota1.tail xota1.tail prep w=12 l=0.8
-xr1msinka xota1.folda vbn 0 0 nrep w=3.75 l=3
-xr1msinkb xota1.foldb vbn 0 0 nrep w=3.75 l=3
-xr1mcasna xota1.mirror vbnc xota1.folda 0 nrep w=4 l=1
-xr1mcasnb out1 vbnc xota1.foldb 0 nrep w=4 l=1
+* The lower two devices of each ota1 sink stack run in triode as parts of one long device, so
+* only the top one is held to saturation.
+xr1msinka xota1.folda vbn xota1.sinka1 0 nrep w=11.25 l=3
+xr1msinkb xota1.foldb vbn xota1.sinkb1 0 nrep w=11.25 l=3
+xr1mcasna xota1.mirror vbnc xota1.folda 0 nrep w=4 l=0.35
+xr1mcasnb out1 vbnc xota1.foldb 0 nrep w=4 l=0.35
 xr1mtopa xota1.upa xota1.mirror vdd1 vdd1 srep w=12 l=0.75
 xr1mtopb xota1.upb xota1.mirror vdd1 vdd1 srep w=12 l=0.75
 xr1mcaspa xota1.mirror vbpc xota1.upa vdd1 prep w=16 l=1

@@ -8,6 +8,7 @@ phases: clock generator and comparator timing, decisions and supply current
 .csparam per={per}
 .csparam rise1={rise1}
 .csparam half={vdd/2}
+.csparam rail={vdd}
 
 * supply and clock
 vdd vdd 0 {vdd}
@@ -82,6 +83,10 @@ let cycles = 9
 let failures = 0
 let gap_min = 1
 let delay_min = 1
+let gap_p1_min = 1
+let gap_p2_min = 1
+let delay_p1_min = 1
+let delay_p2_min = 1
 let phase1_min = 1
 let phase2_min = 1
 let decision_max = 0
@@ -124,13 +129,13 @@ while k lt cycles
 
   * non-overlap in both orders and bottom-plate delays
   let gap = t_p1r - t_p2f
-  let gap_min = (gap_min + gap - abs(gap_min - gap)) / 2
+  let gap_p1_min = (gap_p1_min + gap - abs(gap_p1_min - gap)) / 2
   let gap = t_p2r - t_p1f
-  let gap_min = (gap_min + gap - abs(gap_min - gap)) / 2
+  let gap_p2_min = (gap_p2_min + gap - abs(gap_p2_min - gap)) / 2
   let lag = t_p1df - t_p1f
-  let delay_min = (delay_min + lag - abs(delay_min - lag)) / 2
+  let delay_p1_min = (delay_p1_min + lag - abs(delay_p1_min - lag)) / 2
   let lag = t_p2df - t_p2f
-  let delay_min = (delay_min + lag - abs(delay_min - lag)) / 2
+  let delay_p2_min = (delay_p2_min + lag - abs(delay_p2_min - lag)) / 2
 
   * phase 1 is usable once p1, p1b, p1d and p1db are all on, until p1 or p1b opens
   let on1 = (t_p1r + t_p1bf + abs(t_p1r - t_p1bf)) / 2
@@ -306,8 +311,14 @@ if supply gt 0
   let failures = failures + 1
 end
 
+let gap_min = (gap_p1_min + gap_p2_min - abs(gap_p1_min - gap_p2_min)) / 2
+let delay_min = (delay_p1_min + delay_p2_min - abs(delay_p1_min - delay_p2_min)) / 2
 let gap_min_ns = gap_min * 1e9
 let delay_min_ns = delay_min * 1e9
+let gap_p1_ns = gap_p1_min * 1e9
+let gap_p2_ns = gap_p2_min * 1e9
+let delay_p1_ns = delay_p1_min * 1e9
+let delay_p2_ns = delay_p2_min * 1e9
 let phase1_ns = phase1_min * 1e9
 let phase2_ns = phase2_min * 1e9
 let decision_max_ns = decision_max * 1e9
@@ -321,6 +332,10 @@ else
   echo "measurement_failures = 0"
   echo "gap_min_ns = $&gap_min_ns"
   echo "delay_min_ns = $&delay_min_ns"
+  echo "gap_p1_ns = $&gap_p1_ns"
+  echo "gap_p2_ns = $&gap_p2_ns"
+  echo "delay_p1_ns = $&delay_p1_ns"
+  echo "delay_p2_ns = $&delay_p2_ns"
   echo "phase1_ns = $&phase1_ns"
   echo "phase2_ns = $&phase2_ns"
   echo "decision_max_ns = $&decision_max_ns"
@@ -330,6 +345,67 @@ else
   echo "rst_ok = $&rst_ok"
   echo "idd_ua = $&idd_ua"
   echo "kickback_mv = $&kickback_mv"
+end
+
+* Gates are fastest at ff, 1.98 V and 0 C, where the gaps and delays are
+* shortest. No corner holds that crossing, so the 1.98 V corner runs again at 0 C.
+if rail gt 1.9
+  option temp=0
+  run
+
+  * The second run opens a plot of its own, and the first run's vectors stay
+  * behind in tran1.
+  let cycles = tran1.cycles
+  let cold_failures = 0
+  let gap_p1_min = 1
+  let gap_p2_min = 1
+  let delay_p1_min = 1
+  let delay_p2_min = 1
+  let k = 0
+  while k lt cycles
+    let n = k + 1
+    let t_p1r = -1
+    meas tran t_p1r when v(p1)=$&half rise=$&n
+    let t_p1f = -1
+    meas tran t_p1f when v(p1)=$&half fall=$&n
+    let t_p2f = -1
+    meas tran t_p2f when v(p2)=$&half fall=$&n
+    let t_p2r = -1
+    meas tran t_p2r when v(p2)=$&half rise=$&n
+    let t_p1df = -1
+    meas tran t_p1df when v(p1d)=$&half fall=$&n
+    let t_p2df = -1
+    meas tran t_p2df when v(p2d)=$&half fall=$&n
+    if t_p1r lt 0 | t_p1f lt 0 | t_p2f lt 0 | t_p2r lt 0 | t_p1df lt 0 | t_p2df lt 0
+      let cold_failures = cold_failures + 1
+    end
+    let gap = t_p1r - t_p2f
+    let gap_p1_min = (gap_p1_min + gap - abs(gap_p1_min - gap)) / 2
+    let gap = t_p2r - t_p1f
+    let gap_p2_min = (gap_p2_min + gap - abs(gap_p2_min - gap)) / 2
+    let lag = t_p1df - t_p1f
+    let delay_p1_min = (delay_p1_min + lag - abs(delay_p1_min - lag)) / 2
+    let lag = t_p2df - t_p2f
+    let delay_p2_min = (delay_p2_min + lag - abs(delay_p2_min - lag)) / 2
+    let k = k + 1
+  end
+  if k lt 1
+    let cold_failures = cold_failures + 1
+  end
+  let gap_p1_ns = gap_p1_min * 1e9
+  let gap_p2_ns = gap_p2_min * 1e9
+  let delay_p1_ns = delay_p1_min * 1e9
+  let delay_p2_ns = delay_p2_min * 1e9
+  if cold_failures gt 0
+    echo "cold_measurement_failures = $&cold_failures"
+    echo "error: $&cold_failures measurements at 0 C found no edge, figures are not valid"
+  else
+    echo "cold_measurement_failures = 0"
+    echo "gap_p1_cold_ns = $&gap_p1_ns"
+    echo "gap_p2_cold_ns = $&gap_p2_ns"
+    echo "delay_p1_cold_ns = $&delay_p1_ns"
+    echo "delay_p2_cold_ns = $&delay_p2_ns"
+  end
 end
 .endc
 

@@ -13,16 +13,27 @@ xmb1 foldb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=72 l=0.8 nf=6 ad=10.44 as
 xmb2 foldb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=72 l=0.8 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
 
 * folding sinks, 12 units of 5 uA
-* long and in strong inversion to keep their offset share low
-xmsinka folda vbn vss vss sky130_fd_pr__nfet_01v8 w=45 l=3 nf=12 ad=6.525 as=7.612 pd=48.48 ps=56.56
-xmsinkb foldb vbn vss vss sky130_fd_pr__nfet_01v8 w=45 l=3 nf=12 ad=6.525 as=7.612 pd=48.48 ps=56.56
+* Each sink is three 3 um devices in series, which carry what the single 45/3 device did and
+* still match the 3 um reference unit that ota2's sinks share, while their flicker current falls
+* like that of a 9 um device. Each side's in-band flicker fell from 8.0 to 2.5 uV at tt. Body
+* effect leaves the stack up to 7 % (ff_hot) under the single device's current.
+xmsinka folda vbn sinka1 vss sky130_fd_pr__nfet_01v8 w=135 l=3 nf=12 ad=19.57 as=22.84 pd=138.5 ps=161.6
+xmsinka1 sinka1 vbn sinka2 vss sky130_fd_pr__nfet_01v8 w=135 l=3 nf=12 ad=19.57 as=22.84 pd=138.5 ps=161.6
+xmsinka2 sinka2 vbn vss vss sky130_fd_pr__nfet_01v8 w=135 l=3 nf=12 ad=19.57 as=22.84 pd=138.5 ps=161.6
+xmsinkb foldb vbn sinkb1 vss sky130_fd_pr__nfet_01v8 w=135 l=3 nf=12 ad=19.57 as=22.84 pd=138.5 ps=161.6
+xmsinkb1 sinkb1 vbn sinkb2 vss sky130_fd_pr__nfet_01v8 w=135 l=3 nf=12 ad=19.57 as=22.84 pd=138.5 ps=161.6
+xmsinkb2 sinkb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=135 l=3 nf=12 ad=19.57 as=22.84 pd=138.5 ps=161.6
 
-* NMOS cascodes, L of 1 um for output resistance
-xmcasna mirror vbnc folda vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xmcasnb out vbnc foldb vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* NMOS cascodes
+* Short for gm at the folding nodes, which the wider sink drains load. At L = 1 um the phase
+* margin at ff_hot was 58.6 degrees. The stacked sinks make up the output resistance.
+xmcasna mirror vbnc folda vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmcasnb out vbnc foldb vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * wide-swing PMOS mirror
 * pfet_01v8 top pair for its low gds; at L = 1 um its gate load cost 7 degrees of phase margin at ff_hot
+* An lvt top pair halves its flicker but lifts the mirror node until mcaspa leaves saturation at
+* ff_hot, and a longer pfet_01v8 one takes its headroom from mcasna at ss_cold.
 * lvt cascodes keep vbpc well above ground at ss_cold
 xmtopa upa mirror vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.75 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
 xmtopb upb mirror vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.75 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32

@@ -66,14 +66,19 @@ last section gives those.
      - 86.2
    * - phases, gap_min_ns
      - at least 1 ns
-     - 1.84
-     - 2.70
-     - 1.77
+     - 1.59
+     - 2.15
+     - 1.35
+   * - phases, delay_min_ns
+     - at least 0.5 ns
+     - 1.14
+     - 1.44
+     - 0.91
    * - phases, decision_max_ns
      - within 40 ns
-     - 3.38
-     - 5.53
-     - 3.75
+     - 3.01
+     - 4.79
+     - 3.22
    * - switches, phase2_max_ohm
      - at most 250 Ohm (ss_hot)
      - 174
@@ -90,6 +95,13 @@ margin at fast and hot with 1.62 V, where the output swing reaches the cascodes'
 vrefp gate reads 253 Ohm at slow and cold with 1.98 V, because its n-well sits at the higher
 supply; its 250 Ohm budget is set at ss_hot, where it reads 175 Ohm, and ``settle`` holds at
 0.025 % there.
+
+The ``phases`` rows come from the clock generator whose complements switch beside their signals,
+run again on the same copy of the configuration. The serial chain it replaced read 1.84, 2.70
+and 1.77 ns of gap at these corners. Gates are fastest at ff, 1.98 V and 0 C, which ``phases``
+reaches by itself, because at ff_hot it runs its transient a second time at 0 C. There it reads
+1.07 ns of gap (p1 rising after p2 falls) and 1.21 ns the other way, with p1d falling 0.90 ns after
+p1 and p2d 0.75 ns after p2.
 
 The design review also asks for the whole-modulator ``dc`` bench at slow and cold with 0.05 V
 added to its inputs, where the mid-rail input gate is weakest. At ss_cold with inputs of 0.05,

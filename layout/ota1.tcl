@@ -66,6 +66,29 @@ proc shared_row_strips {origin pitch} {
     return [list $sources $a $b]
 }
 
+# Strips of a 12-finger row of stacked sinks, in two groups of six fingers. A group reads lower,
+# middle, upper, upper, middle, lower about its drain strip, so the strips between hold the two
+# inner nodes of one side. The groups read A B, or B A with the complement set.
+proc stacked_row_strips {origin pitch complement} {
+    set nets [dict create sources {}]
+    foreach side {a b} {
+        foreach name {drain inner_high inner_low} {
+            dict set nets ${name}_$side {}
+        }
+    }
+    for {set k 0} {$k <= 12} {incr k} {
+        set x [strip_x $origin $pitch $k]
+        set side [expr {($k / 6 == 0) != $complement ? "a" : "b"}]
+        switch [expr {$k % 6}] {
+            0 {dict lappend nets sources $x}
+            1 - 5 {dict lappend nets inner_low_$side $x}
+            2 - 4 {dict lappend nets inner_high_$side $x}
+            3 {dict lappend nets drain_$side $x}
+        }
+    }
+    return $nets
+}
+
 # m1 from a list of strips (0.23 um wide) between two heights
 proc strip_extensions {xs y1 y2} {
     foreach x $xs {
@@ -81,8 +104,9 @@ set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 
 set sink_pitch [finger_pitch 3]
 set sink_origin 1.145
-set sink_low 3.5
-set sink_high 8.5
+set sink_width 11.25
+set sink_pairs 3
+set pair_height [expr {2 * $sink_width + 1.25}]
 
 set quad_pitch [finger_pitch 0.8]
 set quad_origin 1.595
@@ -96,6 +120,7 @@ set tail_origin 1.485
 set tail_y 70.2
 
 set cascode_pitch [finger_pitch 1]
+set ncascode_pitch [finger_pitch 0.35]
 set cascode_a_origin 20.345
 set cascode_b_origin 29.375
 set ncascode_y 14.6
@@ -106,12 +131,24 @@ set mirror_origin 22.49
 set mirror_y 41.4
 
 # Folding sinks
-# Each row is one diffusion of 12 fingers shared by msinka and msinkb. Its seven drain strips
-# alternate A B A B A B A, so the fingers read A BB AA BB AA BB A, and the upper row takes the
-# complement so that each device also gets two of the four end fingers.
+# Three pairs of rows, each row one diffusion of 12 fingers holding one group of each side. The
+# rows alternate A B and B A from the top, so both sides have a group in every row and three on
+# each half. Each pair has its gate contacts between its rows and a substrate tap above and below,
+# which keeps every finger within the latch-up distance of a tap.
 set sink_x [expr {$sink_origin + 6 * $sink_pitch}]
-place_device $nfet $sink_x $sink_low {w 3.75 l 3 nf 12 guard 0 topc 1 botc 0}
-place_device $nfet $sink_x $sink_high {w 3.75 l 3 nf 12 guard 0 topc 0 botc 1}
+set sink_rows {}
+set vbn_ys {}
+for {set pair 0} {$pair < $sink_pairs} {incr pair} {
+    set top [expr {10.375 - $pair * ($pair_height + 2.05)}]
+    set upper [expr {$top - $sink_width / 2.0}]
+    set lower [expr {$upper - $sink_width - 1.25}]
+    place_device $nfet $sink_x $upper [list w $sink_width l 3 nf 12 guard 0 topc 0 botc 1]
+    place_device $nfet $sink_x $lower [list w $sink_width l 3 nf 12 guard 0 topc 1 botc 0]
+    lappend sink_rows $upper $lower
+    lappend vbn_ys [expr {($upper + $lower) / 2}]
+}
+set sink_bottom [expr {[lindex $sink_rows end] - $sink_width / 2.0}]
+set rail_y [expr {$sink_bottom - 1.11}]
 
 # Input quad
 # Upper row dummy, ma1, mb1, dummy and lower row dummy, mb2, ma2, dummy, with the gate contacts
@@ -136,11 +173,11 @@ place_device $pfet_lvt [strip_x $tail_origin $tail_pitch 6] $tail_y {w 4 l 1 nf 
 # NMOS and PMOS cascodes, A over A and B over B
 foreach origin [list $cascode_a_origin $cascode_b_origin] {
     set x [strip_x $origin $cascode_pitch 3]
-    place_device $nfet $x $ncascode_y {w 4 l 1 nf 6 guard 0 topc 0 botc 1}
+    place_device $nfet $x $ncascode_y {w 4 l 0.35 nf 6 guard 0 topc 0 botc 1}
     place_device $pfet_lvt $x $pcascode_y {w 16 l 1 nf 6 guard 0 topc 0 botc 1}
 }
 
-# Mirror top pair, one diffusion wired like a sink row
+# Mirror top pair, one diffusion of 12 fingers with the drain strips alternating A B
 place_device $pfet [strip_x $mirror_origin $mirror_pitch 6] $mirror_y {w 12 l 0.75 nf 12 guard 0 topc 0 botc 1}
 
 # Wells
@@ -151,12 +188,21 @@ paint_rect nwell 19.3 17.2 38.2 67.8
 
 # Substrate taps
 
-tap_strip p 0.415 0.515 40.6 0.685
-tap_strip p 0.415 0.515 0.585 11.485
+tap_strip p 0.415 $rail_y 40.6 [expr {$rail_y + 0.17}]
+tap_strip p 0.415 $rail_y 0.585 11.485
 tap_strip p 0.415 11.315 40.6 11.485
-paint_rect m1 0 0.2 $right_edge 1.0
-paint_rect m1 0.3 0.2 0.7 11.7
+paint_rect m1 0 [expr {$rail_y - 0.315}] 40.7 [expr {$rail_y + 0.485}]
+paint_rect m1 0.3 [expr {$rail_y - 0.315}] 0.7 11.7
 paint_rect m1 0.3 11.1 40.7 11.7
+
+# taps between the pairs of sink rows
+set tap_ys {}
+for {set pair 1} {$pair < $sink_pairs} {incr pair} {
+    set y [expr {[lindex $sink_rows [expr {2 * $pair - 1}]] - $sink_width / 2.0 - 1.11}]
+    tap_strip p 0.415 $y 40.6 [expr {$y + 0.17}]
+    paint_rect m1 0.3 [expr {$y - 0.215}] 40.7 [expr {$y + 0.385}]
+    lappend tap_ys $y
+}
 
 # Tail well ring
 tap_strip n 0.9 12.5 1.07 66.1
@@ -174,22 +220,49 @@ paint_rect m1 0 72.7 38.0 73.3
 paint_rect m1 19.3 47.9 38.0 48.5
 
 # Sink wiring
-# Gate contacts sit only between the two rows, so every source strip reaches a substrate tap
-# rail directly in m1.
-lassign [shared_row_strips $sink_origin $sink_pitch] sink_sources sink_a sink_b
-strip_extensions $sink_sources 1.0 [expr {$sink_low - 1.875}]
-strip_extensions $sink_sources [expr {$sink_high + 1.875}] 11.1
+# Gate contacts sit only between the two rows of a pair, so every source strip reaches a
+# substrate tap rail directly in m1.
 set sink_left [expr {$sink_origin - 0.2}]
 set sink_right [expr {[strip_x $sink_origin $sink_pitch 12] + 0.2}]
-strap 4.35 $sink_left $sink_right $sink_a
-strap 2.65 $sink_left $sink_right $sink_b
+set rails_above [list 11.1 {*}[lmap y $tap_ys {expr {$y - 0.215}}]]
+set rails_below [list {*}[lmap y $tap_ys {expr {$y + 0.385}}] [expr {$rail_y + 0.485}]]
+set sink_nets {}
+set row 0
+foreach y $sink_rows {
+    set nets [stacked_row_strips $sink_origin $sink_pitch [expr {$row % 2}]]
+    lappend sink_nets $nets
+    set pair [expr {$row / 2}]
+    if {$row % 2} {
+        strip_extensions [dict get $nets sources] [lindex $rails_below $pair] [expr {$y - $sink_width / 2.0}]
+    } else {
+        strip_extensions [dict get $nets sources] [expr {$y + $sink_width / 2.0}] [lindex $rails_above $pair]
+    }
+    incr row
+}
 
-# upper row complemented
-strap 9.35 $sink_left $sink_right $sink_b
-strap 7.65 $sink_left $sink_right $sink_a
+# drain and inner straps, 1.6 um apart in each row
+set strap_offsets {drain_a 4.0 drain_b 2.4 inner_high_a 0.8 inner_high_b -0.8 inner_low_a -2.4 inner_low_b -4.0}
+foreach y $sink_rows nets $sink_nets {
+    dict for {net offset} $strap_offsets {
+        strap [expr {$y + $offset}] $sink_left $sink_right [dict get $nets $net]
+    }
+}
+proc strap_heights {net} {
+    global sink_rows strap_offsets
+    lmap y $sink_rows {expr {$y + [dict get $strap_offsets $net]}}
+}
 
-# vbn bar between the rows
-paint_rect m1 1.31 5.535 $right_edge 6.465
+# inner nodes joined across the rows
+foreach {net x} {inner_high_a 14.0 inner_low_a 15.5 inner_high_b 17.0 inner_low_b 18.5} {
+    set ys [strap_heights $net]
+    vertical_m3 $x [expr {[lindex $ys end] - 0.2}] [expr {[lindex $ys 0] + 0.2}] $ys
+}
+
+# vbn bars between the rows of each pair, joined at the right edge
+foreach y $vbn_ys {
+    paint_rect m1 1.31 [expr {$y - 0.465}] $right_edge [expr {$y + 0.465}]
+}
+paint_rect m1 [expr {$right_edge - 0.4}] [expr {[lindex $vbn_ys end] - 0.465}] $right_edge [expr {[lindex $vbn_ys 0] + 0.465}]
 
 # Quad wiring
 set quad_x {}
@@ -269,22 +342,31 @@ vertical_m3 4.3 36.0 [expr {$tail_y + 0.3}] [list 36.3 49.3 $tail_y]
 vertical_m3 14.15 36.0 [expr {$tail_y + 0.3}] [list 36.3 49.3 $tail_y]
 
 # Folding nodes
-vertical_m3 $folda_x 4.15 46.0 {4.35 9.35 32.8 45.8}
-vertical_m3 $foldb_x 2.45 42.5 {2.65 7.65 29.3 42.3}
-vertical_m3 [strip_x $cascode_a_origin $cascode_pitch 2] 4.15 13.9 {4.35 9.35 13.7}
-vertical_m3 [strip_x $cascode_b_origin $cascode_pitch 2] 2.45 13.9 {2.65 7.65 13.7}
+set folda_sinks [strap_heights drain_a]
+set foldb_sinks [strap_heights drain_b]
+set folda_low [expr {[tcl::mathfunc::min {*}$folda_sinks] - 0.2}]
+set foldb_low [expr {[tcl::mathfunc::min {*}$foldb_sinks] - 0.2}]
+vertical_m3 $folda_x $folda_low 46.0 [list {*}$folda_sinks 32.8 45.8]
+vertical_m3 $foldb_x $foldb_low 42.5 [list {*}$foldb_sinks 29.3 42.3]
+vertical_m3 [strip_x $cascode_a_origin $cascode_pitch 2] $folda_low 13.9 [list {*}$folda_sinks 13.7]
+vertical_m3 [strip_x $cascode_b_origin $cascode_pitch 2] $foldb_low 13.9 [list {*}$foldb_sinks 13.7]
 
 # Cascode wiring
-# Outer strips are the sources, the three inner strips the drains.
+# Outer strips are the sources, the three inner strips the drains. The NMOS rows are shorter
+# than the PMOS ones above, and their straps span the PMOS strips so that the lines on those
+# strips still land on them.
 foreach origin [list $cascode_a_origin $cascode_b_origin] {
     set outer [lmap k {0 2 4 6} {strip_x $origin $cascode_pitch $k}]
     set inner [lmap k {1 3 5} {strip_x $origin $cascode_pitch $k}]
+    set norigin [expr {$origin + 3 * ($cascode_pitch - $ncascode_pitch)}]
+    set nouter [lmap k {0 2 4 6} {strip_x $norigin $ncascode_pitch $k}]
+    set ninner [lmap k {1 3 5} {strip_x $norigin $ncascode_pitch $k}]
     set outer_left [expr {[lindex $outer 0] - 0.2}]
     set outer_right [expr {[lindex $outer end] + 0.2}]
     set inner_left [expr {[lindex $inner 0] - 0.2}]
     set inner_right [expr {[lindex $inner end] + 0.2}]
-    strap 13.7 $outer_left $outer_right $outer
-    strap 15.5 $inner_left $inner_right $inner
+    strap 13.7 $outer_left $outer_right $nouter
+    strap 15.5 $inner_left $inner_right $ninner
     strap 20.0 $inner_left $inner_right $inner
     strap 32.5 $outer_left $outer_right $outer
 }
@@ -318,11 +400,12 @@ paint_rect m3 0 73.6 [expr {$out_x + 0.2}] 74.1
 # Ports
 
 add_port vdd m1 0 72.7 0.6 73.3 1
-add_port vss m1 0 0.2 0.6 1.0 2
+add_port vss m1 0 [expr {$rail_y - 0.315}] 0.6 [expr {$rail_y + 0.485}] 2
 add_port inp m2 0 52.7 0.6 53.1 3
 add_port inn m3 0 39.5 0.6 40.5 4
 add_port out m3 0 73.6 0.6 74.1 5
-add_port vbn m1 [expr {$right_edge - 0.6}] 5.535 $right_edge 6.465 6
+set vbn_y [lindex $vbn_ys 0]
+add_port vbn m1 [expr {$right_edge - 0.6}] [expr {$vbn_y - 0.465}] $right_edge [expr {$vbn_y + 0.465}] 6
 add_port vbnc m1 [expr {$right_edge - 0.6}] 12.045 $right_edge 12.44 7
 add_port vbp m1 0 67.6 0.6 67.995 8
 add_port vbpc m1 [expr {$right_edge - 0.6}] 17.7 $right_edge 18.095 9
