@@ -31,6 +31,47 @@ Currents off target
    51.6 uA. The vbp diode was narrowed to 3.4 um against the 4 um tail finger, which gives 59 uA.
    Two bias branches were cut to about 3 uA to bring the bias under its 25 uA budget.
 
+In-band flicker taken as white
+   The model took the first integrator's phase-2 noise, integrated from 1 kHz to 10 GHz, as one
+   white sample a cycle, so only 1/128 of it fell in band. ota1's flicker is handed to C2 every
+   cycle like an input offset and is not shaped. ``.noise`` on the phase-2 network over 20 Hz to
+   20 kHz read 12.6 uV rms of flicker at tt and up to 12.9 uV at ss_hot, 80 % of it from the
+   folding sinks and 11 % from the top pair, and the model's SNDR fell from 79.1 to 77.9 dB at tt
+   once it carried that flicker. The noise bench now prints the in-band flicker and its share by
+   gate net, and the model adds it as a 1/f sequence (Noise, in the datasheet).
+
+   Each sink is now three 3 um devices in series, which carry the current of the old single
+   45/3 device and still match the 3 um reference diode that ota2's sinks share, while their
+   flicker current falls like that of a 9 um device. The wider sink drains cost phase margin at
+   ff_hot (58.6 degrees with 1 um cascodes), so the NMOS cascodes are now 0.35 um (61.3 degrees).
+   The in-band flicker reads 6.04 uV at ff_hot and 6.69 uV at ss_cold, against the 6 uV aimed at.
+   These attempts at the rest were recorded, each on the schematic at the corner named:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Outcome
+      * - single sinks at L = 6 um, reference diode following
+        - 4.1 uV a side from the sinks, but ota2's current fell from 39 to 31 to 33 uA because its
+          3 um sinks no longer matched the reference
+      * - two-device sink stacks
+        - 3.4 uV a side from the sinks
+      * - pfet_01v8_lvt top pair
+        - its flicker halves, but mcaspa left saturation at ff_hot (-34 mV) and ota1's gain at
+          ss_hot fell to 53 to 54 dB
+      * - pfet_01v8 top pair at L = 1 um, W = 72 um
+        - 59.0 degrees of phase margin at ff_hot
+      * - the same at L = 1 um, W = 48 um, and L = 1.2 um, W = 36 um
+        - mcasna's margin at ss_cold fell to 51 and 12 mV
+      * - the same at L = 1.5 um, W = 72 um
+        - mirror pole at 68 MHz, under the 90 MHz kept
+
+   The top pair, the input quad and the stacked sinks now share the flicker about equally (3.9,
+   3.6 and 3.5 uV at tt), so a further cut needs the input quad changed, more input-pair current
+   or chopping. Degeneration of the sinks was not tried, because vbn is shared with ota2 and ota1
+   would need a degenerated reference of its own.
+
 Switches
 --------
 
@@ -95,6 +136,21 @@ Comparator decisions lost to the time step
    still let one decision go wrong 26.6 mV from vagnd in 1,000 cycles of the tone at ff_hot
    with the drawn cells extracted, where trtol = 3 left none beyond 3.1 mV. Each decision was
    compared with the sign of y2 - vagnd 60 ns into its phase 1. ``tone`` keeps trtol = 3.
+
+Thin clock margins inside the modulator
+   The first clock generator ran each phase as one chain (p1, p1b, p1d, p1db), so every edge
+   passed about ten stage transitions in series, and a phase and its delayed phase could be
+   ordered by the skew of two drivers. Inside the whole modulator, with its lighter clock loads,
+   its chain collapsed to about 2 ns at tt and gave 0.51 and 0.66 ns of gap, 0.31 and 0.24 ns of
+   bottom-plate delay and about 0.25 ns between fp or fn opening and p1d closing (10 cycles of
+   the modulator's waveforms). Each phase and its complement now come from gates of their own
+   (p1 from clkb and p2d, p1b from clk and p2db), the delayed phases follow them through
+   long-channel stages, and each phase starts only after the other delayed phase has ended.
+   The first parallel version had one small inverter as its delay and gave 0.57 ns of gap and
+   0.37 ns of delay at ff, 1.98 V and 0 C, with p1d closing 0.07 ns before fp and fn had
+   opened. The long-channel delay stages fixed it. With equal nfet and pfet lengths in the
+   delay stages, p2db rose 0.3 ns before p2d fell, so p1 closed while p2d was still on; the
+   nfets are now about four times longer than the pfets (2.6 um against 0.65 um).
 
 Simulator settings
 ------------------
@@ -185,9 +241,19 @@ Time steps set by the clock generator
    a cycle, 82 % and 87 % of the whole modulator's. Each clock edge runs a serial chain of about
    ten stage transitions (the inverted clock, the ending phase's start node and its four signals
    one after another, then the other phase's start node and its four signals), each resolved in
-   steps of 10 to 20 ps, and every device of the modulator is evaluated at each of those steps. The
-   lever left is a clock generator whose signals switch together rather than in series, which has
-   not been tried.
+   steps of 10 to 20 ps, and every device of the modulator is evaluated at each of those steps.
+
+   A clock generator whose signals switch together did not help. On its own deck the old chain
+   took 302 time points a cycle, a fully parallel version 281 and the adopted one 270, against 91
+   for a single inverter: at reltol = 1e-4 the step is 30 to 40 ps while any node moves, and
+   parallel transitions share those steps only in part. In the whole modulator the old chain is
+   cheap because its delays collapse to about 2 ns under the light clock loads, and a generator
+   whose delays hold whatever the load keeps its nodes moving longer. On the 316-cycle deck, run
+   side by side with the old generator, the adopted one took 353 accepted and 133 rejected points
+   a cycle against 330 and 124 at ss_cold (163.1 s against 142.7 s of CPU, 14 % more), and 347
+   and 136 against 329 and 125 at tt (0.48 s against 0.42 s a cycle). The best version that
+   still met the gap, delay and clearance figures took 3.5 % more accepted points at tt, and the
+   fastest one, which did not meet them, 4 % fewer. The margins were kept and the CPU paid.
 
    Beside ``klu`` above, the 316-cycle deck was run with these changes. The first and the last
    each ran side by side with the deck as it stands, and Gear beside the bypass run:
@@ -245,6 +311,13 @@ Control logic in the benches
 Model
 -----
 
+Servo resonance at the band edge
+   The in-band run of the noise bench first kept the 1e9 H inductor through which the servo sets
+   the phase-2 network's operating point. With the capacitors around the virtual ground it
+   resonates near 20 Hz, so the density at the band's lower edge read 2.5 to 3.6 % high. The
+   in-band run now raises it to 1e15 H, where the figure moves by less than 0.1 % above 25 Hz. That
+   run starts at 20 Hz, because ngspice integrates the noise from the first analysed frequency.
+
 Second harmonic from the first integrator's settling
    The first model took e+ and e- of the first integrator as fixed fractions of every step, and
    read the tone record 4.5 dB below the transistors at ss_cold, with its HD2 3 to 8 dB above
@@ -300,3 +373,10 @@ Quad without end rows
    The first ota1 had one dummy finger at each end of the quad's rows but none above or below.
    A dummy row of 14 fingers now sits above and below, in the quad's tail-tied well, which took
    the cell from 2,033 to 3,060 um2.
+
+Sink fingers far from a tap
+   The stacked sinks were first drawn as rows of 15 um fingers paired around their gate gap, and
+   the middle fingers lay more than 15 um from a p-tap (LU.2). The sinks are now rows of 11.25 um
+   fingers with a p-tap between each pair of rows, which took ota1 from 3,060 to 5,817 um2. In the
+   same script a half width written as ``15 / 2`` was 7 in Tcl's integer arithmetic and put a rail
+   0.125 um from a strip's metal (m1.2); it now divides by 2.0.

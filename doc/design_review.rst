@@ -167,3 +167,121 @@ A review of the first landed modulator added the cases below.
      - One loop a device model over the replicas.
      - ``ota_dc`` reads the same figures as before the change (62.707 dB and 65.3 mV at ss_hot).
        Exists.
+
+Review of the second landing
+----------------------------
+
+A review of the second landed modulator added the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The model added the first integrator's phase-2 noise, 1 kHz to 10 GHz, as one white sample a
+       cycle, so 1/128 of its power fell in band. The first OTA's flicker is handed to C2 every
+       cycle like an input offset and is not shaped. In band it was 15.1 uV rms at tt and up to
+       15.8 uV at ss_hot, 97 % of it flicker, which takes the SNDR from the 79.1 dB printed to
+       about 76 dB.
+     - high
+     - The noise bench prints ota1's in-band flicker and the rest of its in-band noise at the first
+       integrator's input, and each gate net's share, at every corner. The model adds the flicker
+       as a seeded 1/f sequence of that in-band power and the rest as the white sample a cycle.
+       ota1's sinks are stacked three 3 um devices deep, which halved the flicker; it reads 6.04
+       to 6.69 uV against the 6 uV aimed at, which stays pending with the attempts in the design
+       notes.
+     - ``sndr`` at every corner with the flicker in band, and ``tests/test_flicker.py``, which runs
+       the model's flicker source alone and reads its in-band power within 1 dB and its density
+       falling 10 +- 1.5 dB a decade. Both exist.
+   * - F2
+     - CI took 45 minutes on a clean clone against the 30 aimed at. The clock generator set 82 %
+       of the whole modulator's time steps through a serial chain of about ten stage transitions
+       at each clock edge.
+     - medium
+     - The clock generator was redrawn with each phase and its complement from gates of their
+       own (G1). It took 14 % more CPU a cycle, not less, because its delays no longer collapse
+       under light loads (design notes, Time steps set by the clock generator). Device bypass
+       was not adopted, because the ``make convergence`` comparison was not run with it. CI time
+       and the CPU a cycle stay pending with their figures.
+     - The CI run's own time, and ``tone`` and ``supply`` print their CPU a cycle. Both exist.
+   * - F3
+     - ``benches/cpu_per_cycle.tcl`` divided in Tcl's integer arithmetic when ngspice printed a
+       whole number of seconds, so a tone run timed at 2,327 s over 5,136 cycles printed
+       ``cpu_s_per_cycle = 0``.
+     - low
+     - The division is done in reals, and a count or time that does not read as a number fails
+       the script.
+     - ``tests/test_cpu_per_cycle.py`` gives a known answer with whole and with fractional
+       seconds, and four broken logs and a missing log that must fail. Exists.
+
+Third review of the plan
+------------------------
+
+A third reading of the plan, after the second landing, added the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - A clock generator whose phase and delayed phase switch from one node leaves their order to
+       the skew of two drivers, tens of ps of either sign at ff and 1.98 V, so C1 can finish
+       sampling on its vin-side gate. Without the cross-coupled feedback the gap is a difference
+       of open-loop delays, shortest at ff, 1.98 V and 0 C.
+     - high
+     - p1 starts only after p2d has fallen and p1b only after p2db has risen (and the same for
+       phase 2). The delayed phases follow their phases through long-channel stages, and no phase
+       and its delayed phase switch from one node.
+     - ``phases`` prints the gap and the delay of both edges at every corner, and reruns at 0 C on
+       the 1.98 V corner (ff), printing them again. The crossing runs repeat it. Both exist.
+   * - G2
+     - The plan offered lower sink gm by a higher overdrive and more area as flicker levers. A
+       current source's flicker current at a fixed current goes as Id/L^2, so width and overdrive
+       buy nothing. With the sinks at zero the worst corner still keeps 7 uV from the top pair,
+       whose longer L lowers the mirror pole as 1/L^2.
+     - medium
+     - The sinks were cut by length (three 3 um devices in series, so the reference diode still
+       matches). Longer top pairs were tried and lost phase margin, headroom or the 90 MHz mirror
+       pole, which reads 137 MHz at ff_hot on the redrawn ota1. The top pair, the quad and the
+       sinks now share the flicker about equally.
+     - The noise bench prints the flicker share of each gate net at every corner, and ``loop1``
+       and ``settle`` run at every corner. Both exist.
+   * - G3
+     - The plan sized C1 for 3.2 kT/C1 of white noise, and the drawn integrator measures 150 uV
+       rms a cycle at tt (8.1 kT/C1). With 7 uV of flicker, the second harmonic from 0.05 % of
+       abs(e+ - e-) and the quantisation noise, the root-sum-square gives 76.6 dB at ff_hot.
+       White noise and quantisation alone give about 79 dB at tt, so 80 dB needs less white noise.
+     - medium
+     - The model bench prints a root-sum-square budget at every corner from the figures measured
+       there: the white part in band, the flicker, the second harmonic and the quantisation
+       noise of the noise-off record. abs(e+ - e-) reads 0.016 % or less on the redrawn ota1. The
+       stretch row stays pending.
+     - ``model`` prints the budget, ``sndr`` runs at every corner, ``settle`` prints e+ and e-.
+       All exist.
+   * - G4
+     - If the first OTA were chopped at fs/2, a settling difference between the chopper states
+       would fold the bitstream's content near fs/2 into the band, and .noise would see one
+       chopper state only.
+     - medium, if chopping is chosen
+     - Chopping was not chosen, so the case does not arise.
+     - None needed while ota1 is not chopped.
+   * - G5
+     - At 0.3 s a cycle one 5,120-cycle tone record costs about 26 minutes on one core, and nine
+       extracted cells with unmerged fingers would add instances, so CI near 30 minutes is not
+       assured. A 2,560-cycle record was proposed and not taken, because the ideal loop itself
+       reads about 74 dB on 2,560 cycles.
+     - medium
+     - The CPU a cycle was measured on the modulator with the first integrator extracted at
+       ss_cold first, then at tt. ota1 and sw1 keep their fingers merged. The record stays at
+       5,120 cycles.
+     - The CI run's time, and ``tone`` prints its CPU a cycle. Both exist.

@@ -65,7 +65,7 @@ while run < 3
 
     * Slew rate from the first half of the step, then the time constant of the tail from 60 ns
     * into the phase to its end, which sets what is left. A tail that no longer falls within the
-    * simulator's resolution is read as 1 us.
+    * simulator's resolution, or leaves exactly nothing, is read as 1 us.
     let distance = abs(yout - ysettled)
     meas tran t100 when distance=$&size fall=last from=$&tp to=$&tn
     let level = 0.5*size
@@ -75,7 +75,7 @@ while run < 3
     meas tran yearly find yout at=$&tt
     let early = abs(yearly - ysettled)
     let tau = 1000
-    if early > 1.1*left
+    if early > 1.1*left & left > 0
       let tau = 1e9*(tn - tt)/ln(early/left)
     end
 
