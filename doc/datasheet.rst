@@ -158,7 +158,7 @@ An input beyond full scale saturates the integrators, and the bitstream then hol
 64 identical bits dsm_ctrl raises rst for two cycles, which empties both integrators, and pulses
 ovl. The run counter restarts four cycles after rst falls, so a reset never counts as overload. The
 threshold was set with the model and its clipping integrators. At 0.9 of full scale the longest run
-is 26 bits for a positive DC input, 32 for a negative one and 28 for a tone, and at 1.05 of full
+is 30 bits for a positive DC input, 32 for a negative one and 27 for a tone, and at 1.05 of full
 scale every bit is equal (``make sweep`` at tt). The logic testbench runs dsm_ctrl around the
 model and checks that ovl stays low at 0.9 of full scale, DC of either sign and a tone, and fires
 every 70 cycles at 1.05.
@@ -167,7 +167,7 @@ Performance
 -----------
 
 Every figure below comes from one run of ``signoff run signoff/dsm.toml`` and ``signoff run
-signoff/integrator1.toml`` in the clean-clone run of ``.ci/run`` on commit 78996d4, which
+signoff/integrator1.toml`` in the clean-clone run of ``.ci/run`` on commit ef92563, which
 passed both (SIGNOFF PASS). "Transistors" means the whole modulator in ngspice with ota1, caps1 and sw1
 simulated from their extracted layouts (capacitance only) and every other block from its
 schematic, with dsm_ctrl in Icarus through d_cosim. "Model" means the real-number model with the
@@ -185,96 +185,96 @@ parameters that the block decks measured at that corner, on the same netlists. C
      - ss_hot
      - ff_hot
      - Run
-   * - SNDR in 20 kHz, -6 dBFS 2 kHz tone, 81,920 cycles with noise
+   * - SNDR in 20 kHz, -6 dBFS 2 kHz tone, 81,920 cycles with noise and ota1's flicker
      - at least 72 dB
-     - 79.1
-     - 78.8
-     - 78.6
-     - 78.0
+     - 79.2
+     - 79.7
+     - 78.9
+     - 78.1
      - model
    * - SQDR on the 5,120-cycle tone record
      - at least 72 dB
-     - 83.8
-     - 83.6
-     - 85.3
-     - 85.4
+     - 84.0
+     - 82.4
+     - 83.1
+     - 84.2
      - tone, transistors
    * - SQDR on the same record, noise off
      -
-     - 82.5
-     - 83.6
-     - 84.1
-     - 81.7
+     - 82.7
+     - 85.0
+     - 84.4
+     - 84.3
      - model
    * - SQDR over 30 nearby records, mean +- sigma
      -
-     - 82.9 +- 0.8
-     - 83.6 +- 0.4
-     - 84.3 +- 0.6
-     - 84.3 +- 1.9
+     - 82.9 +- 0.4
+     - 84.2 +- 0.5
+     - 84.0 +- 0.6
+     - 84.8 +- 1.2
      - model (``make spread``)
    * - second harmonic on the record (dBc)
      -
-     - -96.2
-     - -90.5
-     - -94.7
-     - -98.4
+     - -102.0
+     - -91.0
+     - -92.1
+     - -101.5
      - tone, transistors
    * - second harmonic on the record, noise off (dBc)
      -
-     - -94.3
-     - -85.5
-     - -88.4
-     - -95.1
+     - -91.4
+     - -98.3
+     - -92.3
+     - -92.4
      - model
    * - DC tracking at 0 and +-40 % of full scale, % of span
      - at most 1 %
-     - 0.41
-     - 0.31
-     - 0.32
-     - 0.56
+     - 0.42
+     - 0.30
+     - 0.30
+     - 0.58
      - dc, transistors
    * - model against transistors on the same DC means, % of span
      - at most 0.5 %
-     - 0.015
-     - 0.009
-     - 0.004
-     - 0.030
+     - 0.019
+     - 0.017
+     - 0.014
+     - 0.028
      - agreement
    * - input-referred offset, mean +-3 sigma of 30 mismatch samples (mV)
      - +-15 mV
-     - -8.3 to 1.3
-     - -7.7 to 2.3
-     - -7.4 to 2.1
-     - -9.2 to 0.0
+     - -8.9 to 0.9
+     - -8.2 to 2.0
+     - -7.9 to 1.8
+     - -9.9 to -0.6
      - offset, transistors
    * - first integrator settling after a full reference step, % of the step
      - at most 0.1 %
-     - 0.044
-     - 0.053
-     - 0.048
-     - 0.042
+     - 0.018
+     - 0.011
+     - 0.016
+     - 0.018
      - settle, transistors
    * - e+ and e- (vrefp and vrefn steps), %
      -
-     - 0.044, 0.013
-     - 0.053, 0.011
-     - 0.048, 0.009
-     - 0.042, 0.011
+     - 0.018, 0.006
+     - 0.011, 0.010
+     - 0.016, 0.010
+     - 0.018, 0.008
      - settle, transistors
    * - OTA DC gain over +-0.3 V, least of both OTAs (dB)
      - at least 60 dB
-     - 66.4
-     - 65.8
+     - 65.2
+     - 64.7
      - 62.7
-     - 65.1
+     - 63.8
      - ota_dc, transistors
    * - ota1 phase margin (deg) and unity-gain frequency (MHz)
      - at least 60 deg
-     - 72.5, 33.7
-     - 76.6, 32.3
-     - 75.8, 29.2
-     - 67.9, 34.3
+     - 69.5, 35.3
+     - 75.9, 33.8
+     - 73.4, 30.2
+     - 61.3, 35.4
      - loop1, transistors
    * - ota2 phase margin (deg)
      - at least 60 deg
@@ -285,29 +285,36 @@ parameters that the block decks measured at that corner, on the same netlists. C
      - loop2, transistors
    * - noise estimate at the first integrator's input, rms a cycle (uV)
      -
-     - 149.9
-     - 132.7
-     - 151.6
-     - 172.6
+     - 147.5
+     - 129.8
+     - 146.8
+     - 170.8
+     - model
+   * - ota1's in-band flicker at the first integrator's input, 20 Hz to 20 kHz (uV rms)
+     -
+     - 6.38
+     - 6.69
+     - 6.53
+     - 6.04
      - model
    * - latest change of bit after the rising clk edge, zero input (ns)
      -
      - 1.9
-     - 2.9
+     - 2.8
      - 2.6
-     - 1.7
+     - 1.6
      - dc, transistors
    * - supply current while converting (uA)
      - at most 300 uA
-     - 185.3
+     - 182.7
      -
      -
      -
      - supply, transistors
 
-The SNDR row of the specification is read from the model at every corner and the stretch target
-of 80 dB at tt is missed by 0.9 dB. The model's SNDR lies under its noise-off record
-because the estimated noise, most of it ota1's in phase 2, costs 3 to 5 dB.
+The SNDR row of the specification is read from the model at every corner, with ota1's flicker in
+band, and the stretch target of 80 dB at tt is missed by 0.8 dB. The model's SNDR lies under its
+noise-off record because the estimated noise, most of it ota1's in phase 2, costs 3 to 6 dB.
 
 The curves below are drawn by ``doc/plots.py`` from the benches' outputs, and ``make plots``
 runs them all again. The spectrum comes from the tone and model benches of the CI run at tt. The
@@ -317,9 +324,10 @@ which printed the same figures as the CI run.
 
 One 5,120-cycle record's SQDR is a draw from a spread of about 1.2 dB, because the loop is chaotic
 (84.8 +- 1.2 dB for the ideal loop over the same record), so transistor and model records can
-differ by that much with nothing missing from the model. The model's second harmonic reads 3 to
-6 dB above the transistors', from the first integrator's vrefp-path settling, which the model takes
-from its block deck as a fraction of each step.
+differ by that much with nothing missing from the model. The model's second harmonic, which comes
+from the first integrator's settling as its block deck measures it, reads 9 to 11 dB above the
+transistors' at tt and ff_hot, equal at ss_hot and 7 dB under at ss_cold, where the transistors'
+record lies 1.8 dB under the model's spread.
 
 .. image:: spectrum_tt.png
 
@@ -330,7 +338,7 @@ transient, so the transistor record holds quantisation noise and distortion only
 .. image:: sndr_level.png
 
 SNDR against input level comes from the model at tt with noise (81,920 cycles, a 2 kHz tone in
-bin 32). It peaks at 80.8 dB at -2 dBFS. Above about -1 dBFS the integrators clip and the SNDR
+bin 32). It peaks at 80.5 dB at -2 dBFS. Above about -1 dBFS the integrators clip and the SNDR
 collapses, and at full scale the bitstream holds runs of hundreds of equal bits.
 
 Noise
@@ -340,11 +348,64 @@ ngspice has no periodic noise analysis, so the model's noise is an estimate from
 phase network of each integrator, with its switches held by DC gate levels. The noise voltage on
 the sampling capacitor, integrated from 1 kHz to 10 GHz, is taken as what the capacitor holds when
 its switches open, and the model adds it as a Gaussian sample every cycle at the integrator's
-input (fixed seed). At tt, C1 holds 46.8 uV rms from sampling and 142.4 uV rms from the
-integration phase, where ota1's noise dominates, so the first integrator adds 149.9 uV rms a cycle.
-Taken as white, 1/128 of that power falls in the band, 13.2 uV rms, which alone would allow
-80.6 dB SNR at -6 dBFS. The second integrator's 308 uV rms is shaped by the first and costs
-little. The estimate integrates ota1's flicker noise into a white sample, so it is a coarse one.
+input (fixed seed). At tt the first integrator adds 147.5 uV rms a cycle, most of it from ota1
+in the integration phase. Taken as white, 1/128 of that power falls in the band, 13.0 uV rms. The
+second integrator's 308 uV rms is shaped by the first and costs little.
+
+ota1's flicker noise is different. At the virtual ground it is handed to C2 every cycle like an
+input offset, so it is not shaped, and its in-band power is the integral of its density over the
+band. The noise bench therefore also runs ``.noise`` on the phase-2 network from 20 Hz to 20 kHz,
+where the voltage across C1 is ota1's input noise, and sums each device's flicker part. The model
+adds that figure at the first integrator's input as a seeded 1/f sequence, a sum of eleven
+first-order sections with poles from 2 Hz to 200 kHz scaled to the measured in-band power. The
+budget below combines the figures measured at each corner. Its white part is the sample a cycle
+over sqrt(128), and its second harmonic and quantisation noise come from the model's noise-off
+record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - uV rms in band
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - white
+     - 13.0
+     - 11.5
+     - 13.0
+     - 15.1
+   * - ota1's flicker
+     - 6.38
+     - 6.69
+     - 6.53
+     - 6.04
+   * - second harmonic
+     - 3.8
+     - 1.7
+     - 3.4
+     - 3.4
+   * - quantisation
+     - 9.7
+     - 7.7
+     - 7.8
+     - 7.9
+   * - root-sum-square
+     - 17.9
+     - 15.5
+     - 16.9
+     - 18.4
+   * - SNDR it gives (dB)
+     - 78.0
+     - 79.2
+     - 78.5
+     - 77.7
+
+The flicker comes from ota1's top pair (37 % of it at tt), its stacked folding sinks (30 %) and
+its input quad (32 %), and under 2 % from everything else. Before the sinks were stacked it read
+12.6 uV at tt, 80 % of it from the sinks. The budget lies 0.4 to 1.2 dB under the model's SNDR,
+because the 81,920-cycle record has no bin below about 94 Hz, where 22 % of the flicker power
+lies.
 
 .. image:: ota1_loop.png
 
@@ -373,8 +434,8 @@ next to caps1's top-plate ports.
      - Area
      - Wiring capacitance
    * - ota1
-     - 3,060 um2
-     - 499 fF
+     - 5,817 um2
+     - 852 fF
    * - caps1
      - 13,192 um2
      - 513 fF
@@ -382,11 +443,11 @@ next to caps1's top-plate ports.
      - 800 um2
      - 140 fF
    * - core (the three cells' areas added)
-     - 17,051 um2
+     - 19,809 um2
      -
 
-Drawn and extracted, the first integrator settles within 0.039 % (tt), 0.053 % (ss_cold),
-0.048 % (ss_hot) and 0.041 % (ff_hot) of a full step on Magic's netlists (``signoff run
+Drawn and extracted, the first integrator settles within 0.018 % (tt), 0.011 % (ss_cold),
+0.016 % (ss_hot) and 0.019 % (ff_hot) of a full step on Magic's netlists (``signoff run
 signoff/integrator1.toml``), with no DRC error in Magic's or KLayout's rules and all three cells
 matched in LVS. The extraction counts the MIM top plate's metal over its bottom plate again, so
 C1 and C2 read 4.7 % high while their ratio holds.
@@ -426,8 +487,12 @@ Limitations
 
 - The transistor figures come from ngspice transients, where devices are silent, so the whole
   modulator's SNDR is known only through the model and its .noise estimate.
-- The model's second harmonic reads 3 to 6 dB above the transistors'.
-- A whole-modulator run costs 0.34 s (``supply``) and 0.46 to 0.55 s (``tone``) of CPU a cycle, above the
+- The model's second harmonic differs from the transistors' by up to 11 dB, in either direction.
+- ota1's in-band flicker reads 6.04 to 6.69 uV, above the 6 uV aimed at.
+- A whole-modulator run costs 0.44 s (``supply``) and 0.58 to 0.60 s (``tone``) of CPU a cycle, above the
   0.2 s aimed at.
+- Inside the modulator, with its light clock loads, the clock generator's gap reads 0.79 and
+  1.09 ns and its bottom-plate delay 0.95 and 0.65 ns at tt (10 cycles of the whole modulator's
+  waveforms, saved outside CI), against 1 ns and 0.5 ns aimed at.
 - Only the first integrator is drawn. The second integrator, the bias, the clock generator, the
   comparator and dsm_ctrl's placement beside the core are schematic or flow results.

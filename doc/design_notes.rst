@@ -44,7 +44,8 @@ In-band flicker taken as white
    45/3 device and still match the 3 um reference diode that ota2's sinks share, while their
    flicker current falls like that of a 9 um device. The wider sink drains cost phase margin at
    ff_hot (58.6 degrees with 1 um cascodes), so the NMOS cascodes are now 0.35 um (61.3 degrees).
-   The in-band flicker reads 6.04 uV at ff_hot and 6.69 uV at ss_cold, against the 6 uV aimed at.
+   The in-band flicker reads 6.04 uV at ff_hot and 6.69 uV at ss_cold in the clean-clone run on
+   ef92563, against the 6 uV aimed at.
    These attempts at the rest were recorded, each on the schematic at the corner named:
 
    .. list-table::

@@ -38,7 +38,7 @@ function is (1 - z^-1)^2. Full scale is 0.4 V peak around vagnd = 0.9 V.
 
 ## Results
 
-Every figure below was printed by the clean-clone run of `.ci/run` on commit 78996d4 (`signoff run
+Every figure below was printed by the clean-clone run of `.ci/run` on commit ef92563 (`signoff run
 signoff/dsm.toml` and `signoff run signoff/integrator1.toml`, both ending SIGNOFF PASS). In the whole-modulator and block
 benches, ota1, caps1 and sw1 are simulated from their extracted layouts (capacitance only, ota1
 and sw1 with their fingers merged), and every other block from its schematic with junction areas
@@ -50,23 +50,40 @@ corner. Only bench sources and loads are ideal. Corners are tt (1.8 V, 27 C), ss
 
 | Row or figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| sndr, SNDR at -6 dBFS, 2 kHz, 81,920 cycles with noise | >= 72 dB | 79.1 dB | 78.8 dB | 78.6 dB | 78.0 dB | model |
-| sndr_typical (stretch) | >= 80 dB at tt | 79.1 dB, missed | | | | model |
-| conversion and conversion_corners, SQDR at -6 dBFS, 2 kHz | >= 72 dB | 83.8 dB | 83.6 dB | 85.3 dB | 85.4 dB | tone |
-| the same record in the model, noise off | | 82.5 dB | 83.6 dB | 84.1 dB | 81.7 dB | model |
-| second harmonic at -6 dBFS, transistors and model | | -96.2, -94.3 dBc | -90.5, -85.5 dBc | -94.7, -88.4 dBc | -98.4, -95.1 dBc | tone, model |
-| DC tracking, worst of 0 and +-40 % | <= 1 % of span | 0.41 % | 0.31 % | 0.32 % | 0.56 % | dc |
-| model_agreement on the same DC means | <= 0.5 % of span | 0.015 % | 0.009 % | 0.004 % | 0.030 % | agreement |
-| offset, mean +-3 sigma of 30 samples at each corner | +-15 mV | -8.3 to 1.3 mV | -7.7 to 2.3 mV | -7.4 to 2.1 mV | -9.2 to 0.0 mV | offset |
-| settling after a full reference step | <= 0.1 % | 0.044 % | 0.053 % | 0.048 % | 0.042 % | settle |
-| e+ and e- (vrefp and vrefn steps) | | 0.044, 0.013 % | 0.053, 0.011 % | 0.048, 0.009 % | 0.042, 0.011 % | settle |
-| OTA DC gain over +-0.3 V | >= 60 dB | 66.4 dB | 65.8 dB | 62.7 dB | 65.1 dB | ota_dc |
-| least saturation margin | | 134 mV | 108 mV | 65 mV | 141 mV | ota_dc |
-| ota1 phase margin | >= 60 deg | 72.5 | 76.6 | 75.8 | 67.9 | loop1 |
-| ota1 unity-gain frequency | | 33.7 MHz | 32.3 MHz | 29.2 MHz | 34.3 MHz | loop1 |
+| sndr, SNDR at -6 dBFS, 2 kHz, 81,920 cycles with noise and ota1's flicker | >= 72 dB | 79.2 dB | 79.7 dB | 78.9 dB | 78.1 dB | model |
+| sndr_typical (stretch) | >= 80 dB at tt | 79.2 dB, missed | | | | model |
+| conversion and conversion_corners, SQDR at -6 dBFS, 2 kHz | >= 72 dB | 84.0 dB | 82.4 dB | 83.1 dB | 84.2 dB | tone |
+| the same record in the model, noise off | | 82.7 dB | 85.0 dB | 84.4 dB | 84.3 dB | model |
+| second harmonic at -6 dBFS, transistors and model | | -102.0, -91.4 dBc | -91.0, -98.3 dBc | -92.1, -92.3 dBc | -101.5, -92.4 dBc | tone, model |
+| DC tracking, worst of 0 and +-40 % | <= 1 % of span | 0.42 % | 0.30 % | 0.30 % | 0.58 % | dc |
+| model_agreement on the same DC means | <= 0.5 % of span | 0.019 % | 0.017 % | 0.014 % | 0.028 % | agreement |
+| offset, mean +-3 sigma of 30 samples at each corner | +-15 mV | -8.9 to 0.9 mV | -8.2 to 2.0 mV | -7.9 to 1.8 mV | -9.9 to -0.6 mV | offset |
+| settling after a full reference step | <= 0.1 % | 0.018 % | 0.011 % | 0.016 % | 0.018 % | settle |
+| e+ and e- (vrefp and vrefn steps) | | 0.018, 0.006 % | 0.011, 0.010 % | 0.016, 0.010 % | 0.018, 0.008 % | settle |
+| OTA DC gain over +-0.3 V | >= 60 dB | 65.2 dB | 64.7 dB | 62.7 dB | 63.8 dB | ota_dc |
+| least saturation margin | | 134 mV | 108 mV | 63 mV | 141 mV | ota_dc |
+| ota1 phase margin | >= 60 deg | 69.5 | 75.9 | 73.4 | 61.3 | loop1 |
+| ota1 unity-gain frequency | | 35.3 MHz | 33.8 MHz | 30.2 MHz | 35.4 MHz | loop1 |
 | ota2 phase margin | >= 60 deg | 85.1 | 96.9 | 93.5 | 80.0 | loop2 |
-| latest change of bit after the clk edge, zero input | | 1.9 ns | 2.9 ns | 2.6 ns | 1.7 ns | dc |
-| supply current | <= 300 uA (tt) | 185.3 uA | | | | supply |
+| latest change of bit after the clk edge, zero input | | 1.9 ns | 2.8 ns | 2.6 ns | 1.6 ns | dc |
+| supply current | <= 300 uA (tt) | 182.7 uA | | | | supply |
+
+The model's noise at the first integrator's input, from the same run (`model` bench, uV rms in the
+20 kHz band):
+
+| Part | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| white, 1/128 of the sampled noise a cycle | 13.0 | 11.5 | 13.0 | 15.1 |
+| ota1's flicker | 6.38 | 6.69 | 6.53 | 6.04 |
+| second harmonic of the noise-off record | 3.8 | 1.7 | 3.4 | 3.4 |
+| quantisation noise of the noise-off record | 9.7 | 7.7 | 7.8 | 7.9 |
+| root-sum-square, and the SNDR that it gives | 17.9, 78.0 dB | 15.5, 79.2 dB | 16.9, 78.5 dB | 18.4, 77.7 dB |
+| largest flicker sources (gate net in ota1, share of the flicker) | mirror 37 %, vbn 30 %, inp and inn 16 % each | mirror 40 %, vbn 29 %, inp and inn 15 % each | mirror 38 %, vbn 28 %, inp and inn 16 % each | mirror 32 %, vbn 31 %, inp and inn 17 % each |
+
+The flicker is ota1's top pair (gate net mirror), its stacked sinks (vbn) and its input quad (inp
+and inn). It reads above the 6 uV aimed at in three corners, which `signoff/pending` lists. The
+budget reads 0.4 to 1.2 dB under the model's own SNDR, because the 81,920-cycle record has no bin
+below about 94 Hz, where 22 % of the flicker power lies.
 
 | Logic row | Limit | Result | Bench |
 |---|---|---|---|
@@ -82,22 +99,24 @@ with XSPICE devices at trtol = 1. At ngspice's default reltol the converter figu
 simulator's: the tone read 75.7 dB at tt and 52.0 dB at ff_hot. One 5,120-cycle record's SQDR is a
 draw from a spread of about 1.2 dB (84.8 dB mean for the ideal loop over the same record, from
 `benches/ideal_spread.py`), so the corners above differ by about that much, and so do model and
-transistors on the same record: the model's record over 30 nearby draws reads 82.9 +- 0.8,
-83.6 +- 0.4, 84.3 +- 0.6 and 84.3 +- 1.9 dB at the four corners (`make spread`). ngspice's devices
-are silent in a transient, so SQDR holds quantisation noise and distortion only, and the SNDR row
-comes from the model with its .noise-based estimate of the sampled noise. The datasheet
+transistors on the same record: the model's record over 30 nearby draws reads 82.9 +- 0.4,
+84.2 +- 0.5, 84.0 +- 0.6 and 84.8 +- 1.2 dB at the four corners (`make spread` on the parameters
+of the run above). At ss_cold the transistors read 1.8 dB under that spread, with a second
+harmonic 7 dB above the model's. ngspice's devices are silent in a transient, so SQDR holds
+quantisation noise and distortion only, and the SNDR row comes from the model with its
+.noise-based estimate of the sampled noise and of ota1's flicker. The datasheet
 (`doc/datasheet.rst`) gives the curves and how the noise was estimated, and the design notes give
 the convergence study and the model's comparison with the transistors.
 
-A tone record costs 0.46 to 0.55 s of CPU a clock cycle (the same deck in two CI runs on a shared
-machine), 40 to 47 minutes on one core, and sets the length of CI, which took 50 minutes (3,016 s)
-on 8 cores in the run above, and 53 minutes (3,191 s) in a clean-clone run on commit 31efd5c that
-shared the machine with two other tone records, and 46 minutes (2,757 s) on commit 0644a06 with the
-machine to itself. That is over the 30 minutes aimed at. In a 316-cycle tone run at tt with the
-first integrator extracted, the clock generator alone (from its schematic) sets 82 % of the time
-steps, through the serial chain of stage transitions at each clock edge; device bypass in ngspice
-took 13 % off a shortened tone run and is not in the decks yet. The design notes list what was
-measured and tried.
+In the run above a tone record cost 0.58 to 0.60 s of CPU a clock cycle (50 to 52 minutes on one
+core, four records side by side with the offset samples) and `supply` 0.44 s, and CI took
+63 minutes (3,793 s) on 8 cores with the machine to itself, over the 30 minutes aimed at. The clock
+generator sets most of the time steps. Its present form, with each phase and its complement from
+gates of their own and sized delays, took 14 % more CPU a cycle than the serial chain it replaced
+(316-cycle tone runs side by side at ss_cold), because its delays hold under the modulator's light
+clock loads where the old chain's collapsed to about 2 ns. Device bypass in ngspice took 13 % off
+a shortened tone run and is not in the decks, because the convergence comparison of `dc`, `offset`
+and `supply` has not been run with it. The design notes list what was measured and tried.
 
 ## First integrator layout
 
@@ -107,15 +126,15 @@ with the virtual-ground switch at the end of sw1 next to caps1's top-plate ports
 
 | Cell | Area | Wiring capacitance | Matching |
 |---|---|---|---|
-| ota1 | 3,060 um2 | 499 fF | input quad in 2x2 cross-coupled common centroid (ma1 mb1 over mb2 ma2) inside a ring of dummy fingers and rows; folding sinks and mirror pair interdigitated |
+| ota1 | 5,817 um2 | 852 fF | input quad in 2x2 cross-coupled common centroid (ma1 mb1 over mb2 ma2) inside a ring of dummy fingers and rows; mirror pair interdigitated; each folding sink a stack of three devices, in rows that alternate the two sides with a p-tap between row pairs |
 | caps1 | 13,192 um2 | 513 fF | 48 equal units on one pitch: C1's four at the centre of C2's sixteen, with 28 dummies around them |
 | sw1 | 800 um2 | 140 fF | one row of switches, nfets over pfets, phase lines along the row |
-| core | 17,051 um2 | | the three cells' own areas added |
+| core | 19,809 um2 | | the three cells' own areas added |
 
 `signoff run signoff/integrator1.toml` finds no DRC error in Magic's or KLayout's rules, matches
-all three cells in LVS and judges settling on Magic's extracted netlists at every corner: 0.039 %
-at tt, 0.053 % at ss_cold, 0.048 % at ss_hot and 0.041 % at ff_hot (limit 0.1 %). These differ
-from the whole-modulator configuration's settle row by up to 0.005 %, because that one takes the
+all three cells in LVS and judges settling on Magic's extracted netlists at every corner: 0.018 %
+at tt, 0.011 % at ss_cold, 0.016 % at ss_hot and 0.019 % at ff_hot (limit 0.1 %). These differ
+from the whole-modulator configuration's settle row by up to 0.001 %, because that one takes the
 netlists with their fingers merged (design notes, under Layout). The extraction counts the MIM
 top plate's metal over its bottom plate again, so C1 and C2 both read 4.7 % high while their
 ratio holds.
@@ -194,10 +213,10 @@ the built GDS.
 |---|---|
 | `cells/` | one subcircuit a file: leaf cells, then `integrator1`, `integrator2` and `dsm` with wire loads |
 | `rtl/` | the control logic `dsm_ctrl.sv` |
-| `model/` | the real-number model `dsm_model.sv` and the testbench that runs it on the benches' records |
+| `model/` | the real-number model `dsm_model.sv`, with its 1/f source of ota1's flicker, and the testbench that runs it on the benches' records |
 | `benches/` | ngspice decks, `modulator.inc` (the whole-modulator fixture) with `dsm_ctrl.inc` (d_cosim and bridges), the model's parameter decks in `benches/model/`, the command benches `model.tcl`, `agreement.tcl`, `logic.tcl` and `flow.tcl`, the logic testbenches in `benches/logic/`, the spectrum measurement, the CPU-time script, the convergence comparison and the ideal loop's SQDR spread |
 | `flow/` | the stock flow's design configuration and constraints for dsm_ctrl |
 | `layout/` | Magic Tcl scripts of ota1, caps1 and sw1 with their shared procedures, the finger merge of extracted netlists and the script of the core picture |
-| `signoff/` | the locked limits, the configurations `dsm.toml` (whole modulator, model and logic) and `integrator1.toml` (drawn first integrator), and the pending list |
-| `tests/` | pytest tests of the spectrum measurement and the spread script; `tests/faults/` holds the planted faults |
+| `signoff/` | the locked limits (`integrator2.limits.toml` and `loop.limits.toml` wait for their cells to be drawn), the configurations `dsm.toml` (whole modulator, model and logic) and `integrator1.toml` (drawn first integrator), and the pending list |
+| `tests/` | pytest tests of the spectrum measurement, the spread script, the CPU-time script and the model's flicker source (run alone in Icarus by `dsm_flicker_tb.sv`); `tests/cases/` holds the logs that the CPU-time tests read, `tests/faults/` the planted faults |
 | `doc/` | the datasheet with its curves and their script, the design review table, the design notes, the crossing runs and the core picture |
