@@ -317,10 +317,9 @@ band, and the stretch target of 80 dB at tt is missed by 0.8 dB. The model's SND
 noise-off record because the estimated noise, most of it ota1's in phase 2, costs 3 to 6 dB.
 
 The curves below are drawn by ``doc/plots.py`` from the benches' outputs, and ``make plots``
-runs them all again. The spectrum comes from the tone and model benches of the CI run at tt. The
-level sweep is ``benches/model_sweep.tcl`` with that run's tt parameters. The loop gain and the
-settling waveform come from ``signoff sim`` of ``loop1`` (dsm) and ``settle`` (integrator1) at tt,
-which printed the same figures as the CI run.
+runs them all again. The spectrum, the loop gain and the settling waveform come from the
+``tone``, ``model``, ``loop1`` and ``settle`` (integrator1) outputs of the CI run at tt. The level
+sweep is ``benches/model_sweep.tcl`` with that run's tt parameters.
 
 One 5,120-cycle record's SQDR is a draw from a spread of about 1.2 dB, because the loop is chaotic
 (84.8 +- 1.2 dB for the ideal loop over the same record), so transistor and model records can
