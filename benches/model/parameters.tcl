@@ -194,8 +194,8 @@ proc model::noise_group {name cells} {
 
 # In-band noise of the first integrator from the deck's noise_inband1.txt (ngspice ascii, one
 # point): the total, its flicker and the rest in uV rms, and each group's flicker and total power
-# in uV^2.
-proc model::inband_noise {path deck netlist} {
+# in uV^2. cells is netlist_instances of the run's netlist and deck.
+proc model::inband_noise {path cells} {
     if {[catch {open $path} handle]} {
         fail "can't read $path"
     }
@@ -237,7 +237,6 @@ proc model::inband_noise {path deck netlist} {
         }
     }
 
-    set cells [netlist_instances [list $netlist $deck]]
     set flicker 0.0
     set sum 0.0
     set groups [dict create]
@@ -311,8 +310,8 @@ proc model::measure {path} {
 
     set noise [run_deck noise benches/model/noise.sp]
     need $noise {noise1_uv_rms noise2_uv_rms inband1_uv_rms} noise
-    lassign [inband_noise [file join [work_dir] noise_inband1.txt] [file join [work_dir] noise.sp] \
-        [environment SIGNOFF_NETLIST]] inband flicker thermal groups
+    set cells [netlist_instances [list [environment SIGNOFF_NETLIST] [file join [work_dir] noise.sp]]]
+    lassign [inband_noise [file join [work_dir] noise_inband1.txt] $cells] inband flicker thermal groups
     if {abs($inband - [value $noise inband1_uv_rms]) > 1e-3 * $inband} {
         fail "noise_inband1.txt holds $inband uV in band, the deck printed [value $noise inband1_uv_rms] uV"
     }
@@ -374,7 +373,7 @@ proc model::measure {path} {
     dict set printed flicker1_uv_rms $flicker
     dict set printed thermal1_uv_rms $thermal
     set ota1_gates {}
-    dict for {instance tokens} [dict get [netlist_instances [list [environment SIGNOFF_NETLIST]]] ota1] {
+    dict for {instance tokens} [dict get $cells ota1] {
         if {[string match sky130_fd_pr__*fet* [called_cell $tokens]]} {
             lappend ota1_gates [lindex $tokens 2]
         }
