@@ -319,6 +319,13 @@ Servo resonance at the band edge
    in-band run now raises it to 1e15 H, where the figure moves by less than 0.1 % above 25 Hz. That
    run starts at 20 Hz, because ngspice integrates the noise from the first analysed frequency.
 
+Settling fit dividing by zero
+   With the bias_vbnc_source fault planted, the first integrator settled at ff_hot to exactly
+   the level that the model's settling block takes as final, so the tail's time constant came out
+   as a logarithm over zero and ngspice stopped the deck. signoff counts such a crash as no catch.
+   A tail that leaves exactly nothing now keeps the 1 us time constant, as one below the
+   simulator's resolution already did, and the fault reads 62.5 dB at ff_hot.
+
 Second harmonic from the first integrator's settling
    The first model took e+ and e- of the first integrator as fixed fractions of every step, and
    read the tone record 4.5 dB below the transistors at ss_cold, with its HD2 3 to 8 dB above
