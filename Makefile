@@ -10,7 +10,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := ota1 caps1 sw1
+DRAWN := ota1 caps1 sw1 ota2 caps2 sw2 comparator clkgen bias
+MERGED := ota1 sw1 ota2 sw2 comparator clkgen bias
+
+# configuration that extracts each drawn cell
+config_of = signoff/$(if $(filter $(1),ota1 caps1 sw1),integrator1,$(if $(filter $(1),ota2 caps2 sw2),integrator2,loop)).toml
 
 all: modulator
 
@@ -31,7 +35,7 @@ design:
 convergence: cosim
 	tclsh benches/convergence.tcl -j 8
 
-# drawn cells of the first integrator, .mag and .gds in build/layout
+# drawn cells, .mag and .gds in build/layout
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl | build/layout
@@ -42,11 +46,11 @@ build/layout:
 	mkdir -p $@
 
 # the whole-modulator runs take the drawn transistors with their fingers merged
-merged: build/merged/ota1.spice build/merged/sw1.spice
+merged: $(MERGED:%=build/merged/%.spice)
 
 build/merged/%.spice: build/layout/%.gds layout/merge_fingers.tcl
 	@mkdir -p build/merged
-	$(SIGNOFF) extract signoff/integrator1.toml $*
+	$(SIGNOFF) extract $(call config_of,$*) $*
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
 # control logic as the Icarus image that ngspice's d_cosim loads in the whole-modulator benches

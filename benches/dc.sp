@@ -1,6 +1,13 @@
 Whole modulator at DC inputs of zero and +-40 % of full scale
 * Each input follows its own reset and is judged by the corrected bitstream mean of 100 cycles
 
+* leaf cells of both integrators, for a configuration that lists only the loop's own cells
+.include cells/ota1.spice
+.include cells/caps1.spice
+.include cells/sw1.spice
+.include cells/ota2.spice
+.include cells/caps2.spice
+.include cells/sw2.spice
 .include benches/modulator.inc
 * The default reltol moved the corrected mean by up to 0.16 % of span.
 * xtrtol keeps trtol, which ngspice otherwise cuts to 1 in a deck with XSPICE devices.

@@ -2,6 +2,8 @@ loop2: ota2 loop gain in the integration-phase network
 * Real caps2 and sw2 with the phase-2 switches held closed by DC gate levels (vrefp path),
 * wiring loads as in integrator2 and dsm.
 
+.include cells/bias.spice
+
 * supplies and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
