@@ -38,7 +38,9 @@ convergence: cosim
 # drawn cells, .mag and .gds in build/layout
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# Magic exits 0 after an error in a script, so the old cell is removed first and a missing one fails.
 build/layout/%.gds: layout/%.tcl layout/common.tcl | build/layout
+	@rm -f $@ build/layout/$*.mag
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; cat build/layout/$*.log; exit 1; }
 

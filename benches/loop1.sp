@@ -26,10 +26,12 @@ vin vin 0 {vagnd}
 xsw vdd 0 vin vrefp vrefn vcmi vagnd c1a c1b vg out 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sw1
 xcap c1a c1b vg out 0 caps1
 xota vdd 0 vcmi inn out vbn vbnc vbp vbpc ota1
-cw_c1a c1a 0 35f
-cw_c1b c1b 0 10f
-cw_vg vg 0 15f
-cw_out out 0 140f
+cw_c1a c1a 0 5.0f
+cw_c1b c1b 0 3.0f
+cw_vg vg 0 9.7f
+* y1's wiring, and sw2 in phase 2, whose y1 switches are open
+cw_out out 0 13.9f
+xsw2 vdd 0 out vrefp vrefn vcmi vagnd vagnd vrefp vcmi vcmi vagnd 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd sw2
 
 * AC break at the inverting input
 * The servo holds out at vagnd through the inductor, so the OTA sits at its rest point, and vg takes its DC from vcmi the same way.

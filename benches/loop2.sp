@@ -26,14 +26,14 @@ vy1 y1 0 {vagnd}
 
 * phase 2 with the vrefp level selected
 xsw vdd 0 y1 vrefp vrefn vcmi vagnd c3a c3da c3b vg out 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd sw2
-xcap c3a c3da c3b vg out caps2
+xcap c3a c3da c3b vg out 0 caps2
 xota vdd 0 vcmi inn out vbn vbnc vbp vbpc ota2
-cw_c3a c3a 0 15f
-cw_c3da c3da 0 10f
-cw_c3b c3b 0 8f
-cw_vg vg 0 10f
-* wiring and the comparator input
-cw_out out 0 80f
+cw_c3a c3a 0 3.3f
+cw_c3da c3da 0 4.0f
+cw_c3b c3b 0 1.5f
+cw_vg vg 0 15.8f
+* y2's wiring (17.5 fF) and the comparator's input pair
+cw_out out 0 19.5f
 
 * AC break at the inverting input
 * The servo holds out at vagnd through the inductor, so the OTA sits at its rest point, and vg takes its DC from vcmi the same way.

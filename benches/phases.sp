@@ -9,6 +9,8 @@ phases: clock generator and comparator timing, decisions and supply current
 .csparam rise1={rise1}
 .csparam half={vdd/2}
 .csparam rail={vdd}
+.csparam agnd={vagnd}
+.csparam small={small}
 
 * supply and clock
 vdd vdd 0 {vdd}
@@ -23,16 +25,19 @@ vrst rst_source 0 pwl(0 {vdd}
 rrst rst_source rst 50
 
 * comparator input, one value a cycle, changed in phase 2
+* The drawn comparator has an offset of its own, far above 10 uV, so the pattern sits on the
+* base source, which the control section sets to the comparator's threshold.
+vbase base 0 dc {vagnd}
 .param move=20n
-vinp inp_source 0 pwl(0 {vagnd+small}
-+ {delay+0.5*per+move} {vagnd+small} {delay+0.5*per+move+1n} {vagnd-small}
-+ {delay+1.5*per+move} {vagnd-small} {delay+1.5*per+move+1n} {vagnd+small}
-+ {delay+2.5*per+move} {vagnd+small} {delay+2.5*per+move+1n} {vagnd-small}
-+ {delay+3.5*per+move} {vagnd-small} {delay+3.5*per+move+1n} {vagnd+large}
-+ {delay+4.5*per+move} {vagnd+large} {delay+4.5*per+move+1n} {vagnd-small}
-+ {delay+5.5*per+move} {vagnd-small} {delay+5.5*per+move+1n} {vagnd-large}
-+ {delay+6.5*per+move} {vagnd-large} {delay+6.5*per+move+1n} {vagnd+small}
-+ {delay+7.5*per+move} {vagnd+small} {delay+7.5*per+move+1n} {vagnd-small})
+vinp inp_source base pwl(0 {small}
++ {delay+0.5*per+move} {small} {delay+0.5*per+move+1n} {-small}
++ {delay+1.5*per+move} {-small} {delay+1.5*per+move+1n} {small}
++ {delay+2.5*per+move} {small} {delay+2.5*per+move+1n} {-small}
++ {delay+3.5*per+move} {-small} {delay+3.5*per+move+1n} {large}
++ {delay+4.5*per+move} {large} {delay+4.5*per+move+1n} {-small}
++ {delay+5.5*per+move} {-small} {delay+5.5*per+move+1n} {-large}
++ {delay+6.5*per+move} {-large} {delay+6.5*per+move+1n} {small}
++ {delay+7.5*per+move} {small} {delay+7.5*per+move+1n} {-small})
 vinn inn_source 0 {vagnd}
 
 * Both inputs see the same source impedance, so kickback is common mode and the
@@ -74,6 +79,52 @@ cbit bit 0 10f
 
 .control
 save clk p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib bit fp fpb fn fnb inp inp_source vdd#branch
+
+* Threshold by halving, from +-5 mV to 0.3 uV, with one-cycle runs whose input of base plus
+* small is held through the first decision. Both bounds are tried first.
+let t_first = rise1 - 0.25n + 0.9*per
+let t_short = t_first + 2n
+let lowest = -5m
+let highest = 5m
+let search_failures = 0
+let k = 0
+while k lt 17
+  if k = 0
+    let middle = lowest
+  else
+    if k = 1
+      let middle = highest
+    else
+      let middle = (lowest + highest) / 2
+    end
+  end
+  let level = agnd + middle - small
+  alter vbase dc = $&level
+  tran 0.02n $&t_short
+  let decided = -10
+  meas tran decided find v(bit) at=$&t_first
+  if decided lt -5
+    let search_failures = search_failures + 1
+  end
+  if k = 0 & decided gt half
+    let search_failures = search_failures + 1
+  end
+  if k = 1 & decided lt half
+    let search_failures = search_failures + 1
+  end
+  if k gt 1
+    if decided gt half
+      let highest = middle
+    else
+      let lowest = middle
+    end
+  end
+  destroy $curplot
+  let k = k + 1
+end
+let threshold = (lowest + highest) / 2
+let level = agnd + threshold
+alter vbase dc = $&level
 run
 
 * expected decisions and the 10 uV cycles
@@ -325,6 +376,12 @@ let decision_max_ns = decision_max * 1e9
 let idd_ua = -supply * 1e6
 let kickback_mv = kick_max * 1e3
 let clear_ns = clear_min * 1e9
+let threshold_mv = threshold * 1e3
+if search_failures gt 0
+  echo "error: the comparator did not decide 0 at -5 mV and 1 at +5 mV"
+else
+  echo "threshold_mv = $&threshold_mv"
+end
 if failures gt 0
   echo "measurement_failures = $&failures"
   echo "error: $&failures measurements found no edge, figures are not valid"
@@ -347,15 +404,17 @@ else
   echo "kickback_mv = $&kickback_mv"
 end
 
+set cycles_run = $&cycles
+
 * Gates are fastest at ff, 1.98 V and 0 C, where the gaps and delays are
 * shortest. No corner holds that crossing, so the 1.98 V corner runs again at 0 C.
 if rail gt 1.9
   option temp=0
   run
 
-  * The second run opens a plot of its own, and the first run's vectors stay
-  * behind in tran1.
-  let cycles = tran1.cycles
+  * The second run opens a plot of its own, so the first run's cycle count comes over in a
+  * variable.
+  let cycles = $cycles_run
   let cold_failures = 0
   let gap_p1_min = 1
   let gap_p2_min = 1

@@ -28,7 +28,8 @@ xint2 vdd 0 y1 vrefp vrefn vcmi vagnd y2 vbn vbnc vbp vbpc
 + p1 p1b p1d p1db p2 p2b p2d p2db fp fpb fn fnb rsti rstib integrator2
 xcmp vdd 0 cmp vagnd p1 p1b p2d p2db fp fpb fn fnb bit comparator
 cbit bit 0 10f
-cy2 y2 0 20f
+* y2's wiring (17.5 fF in the floorplan) and the comparator's input pair
+cy2 y2 0 19.5f
 
 * references through 50 Ohm with 100 nF
 vrp vrefp_src 0 {vrefp}

@@ -25,4 +25,7 @@ xc2_14 vg out sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc2_15 vg out sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc2_16 vg out sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 
+* ota1's output load, sets its phase margin at ff_hot
+xcl out vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 .ends caps1

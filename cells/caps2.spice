@@ -1,5 +1,5 @@
 * Second integrator capacitors, cap_mim_m3_1 units of 0.25 pF
-.subckt caps2 c3a c3da c3b vg out
+.subckt caps2 c3a c3da c3b vg out vss
 
 * C3, 2 units, and C3d, 1 unit, sharing their OTA-side top plate
 xc3_1 c3b c3a sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

@@ -12,8 +12,8 @@ xm2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4
 * p1, high while clk is high and p2d low
 xm3 p1 clkb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ 0.3 pF, 0.9 ns edges at ss_cold
 xm4 p1 p2d vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xm5 p1 clkb stack1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ series pair, twice the inverter width
-xm6 stack1 p2d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm5 p1 clkb stack1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ series pair, twice the inverter width, drawn as two 6 um devices
+xm6 stack1 p2d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ drawn as two 6 um devices
 
 * p1b, low while clk and p2db are high
 xm7 p1b clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.3 pF, 0.9 ns edges at ss_cold
@@ -41,8 +41,8 @@ xm18 p1db late1b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 * p2, high while clk is low and p1d low
 xm19 p2 clk vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ 0.3 pF, 0.9 ns edges at ss_cold
 xm20 p2 p1d vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xm21 p2 clk stack2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ series pair, twice the inverter width
-xm22 stack2 p1d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm21 p2 clk stack2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ series pair, twice the inverter width, drawn as two 6 um devices
+xm22 stack2 p1d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ drawn as two 6 um devices
 
 * p2b, low while clkb and p1db are high
 xm23 p2b clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.3 pF, 0.9 ns edges at ss_cold

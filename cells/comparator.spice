@@ -2,9 +2,9 @@
 .subckt comparator vdd vss inp inn p1 p1b p2d p2db fp fpb fn fnb bit
 
 * StrongARM, evaluates while p1 is high
-xm1 tail p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ resolves 10 uV in a few ns
-xm2 midp inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, low kickback into y2
-xm3 midn inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, low kickback into y2
+xm1 tail p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ resolves 10 uV in a few ns, one finger each side of the pair
+xm2 midp inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16  $ small, low kickback into y2, two fingers each for the A B B A pair
+xm3 midn inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16  $ small, low kickback into y2, two fingers each for the A B B A pair
 xm4 outp outn midp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration
 xm5 outn outp midn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration

@@ -2,6 +2,7 @@
 .subckt sw2 vdd vss y1 vrefp vrefn vcmi vagnd c3a c3da c3b vg out p1 p1b p1d p1db p2 p2b p2d p2db fp fpb fn fnb rst rstb
 
 * C3 input plate: y1 on p1d, vagnd on p2d
+* xpy and xpa are drawn as two single fingers apart, each gate contacted on the phase-line side
 xny c3a p1d y1 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xpy c3a p1db y1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xna c3a p2d vagnd vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16

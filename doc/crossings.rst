@@ -148,3 +148,58 @@ Every row holds. ``ota_dc`` and ``switches`` are DC benches and read the same fi
 schematic, because the merged netlists hold the schematic's devices and only add capacitance.
 The difference of the two settling errors is the closest figure to its budget, at 0.046 % with
 the capacitors low at slow and cold.
+
+With every cell drawn
+---------------------
+
+The three corners were run again with all nine cells simulated from their extracted layouts (the
+MOS cells with their fingers merged), the floorplan's wire loads between them and ota1's 0.1 pF
+output load in caps1, on the same copy of the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Limit or budget
+     - ff, 1.62 V, 70 C
+     - ss, 0 C, caps low
+     - ss, 1.98 V, 0 C
+   * - settle, error_pct
+     - at most 0.1 %
+     - 0.021
+     - 0.015
+     - 0.013
+   * - settle, e_difference_pct
+     - under 0.05 %
+     - 0.013
+     - 0.013
+     - 0.000
+   * - loop1, pm_deg
+     - at least 60 deg
+     - 69.5
+     - 71.0
+     - 73.9
+   * - loop1, ugf_mhz
+     -
+     - 29.2
+     - 39.6
+     - 35.2
+   * - loop2, pm_deg
+     - at least 60 deg
+     - 85.7
+     - 90.4
+     - 84.6
+   * - loop2, ugf_mhz
+     -
+     - 20.6
+     - 29.4
+     - 24.4
+
+Every row above holds. ``ota_dc`` and ``switches`` are DC benches and were not repeated.
+``phases`` was repeated and printed no figure at any of the three corners, nor at tt: the drawn
+comparator's decisions on its +-10 uV pattern go wrong, because its threshold moves by 41 uV
+with the decision it holds (design notes, Comparator remembering its last decision), and the
+bench voids its timing figures when a decision edge is missing. The clock generator's own
+margins on its extracted netlist come from the ``phases`` runs made before the comparator was
+drawn, 1.36 ns of gap or more at tt, ss_cold and ff_hot with its 0 C rerun, and inside the
+modulator from the measurement in ``signoff/pending`` (row clock_margins_in_modulator).

@@ -420,11 +420,14 @@ p2d closes, and y1 follows it through C2 before ota1 pulls it back.
 Layout
 ------
 
-.. image:: integrator1_layout.png
+.. image:: floorplan.png
 
-The first integrator is drawn from the kit's device generators by Magic Tcl scripts. The three
-cells sit side by side as caps1, sw1 and ota1, with the virtual-ground switch at the end of sw1
-next to caps1's top-plate ports.
+Every leaf cell is drawn from the kit's device generators by a Magic Tcl script, with
+hand-placed wires. The floorplan above places the nine cells, with no wiring, in a core of 310.3
+by 162.7 um (50,478 um2): the second integrator over the first, each switch row beside its
+capacitor array, and the bias generator, ota2, the comparator and the clock generator stacked
+east of ota1. Each wire load between cells in the netlists is its net's half-perimeter length in
+that floorplan at 82.5 aF/um of metal 2; the phase lines come to about 22 fF each.
 
 .. list-table::
    :header-rows: 1
@@ -436,20 +439,38 @@ next to caps1's top-plate ports.
      - 5,817 um2
      - 852 fF
    * - caps1
-     - 13,192 um2
-     - 513 fF
+     - 14,264 um2
+     - 523 fF
    * - sw1
      - 800 um2
      - 140 fF
-   * - core (the three cells' areas added)
-     - 19,809 um2
+   * - ota2
+     - 1,396 um2
+     - 221 fF
+   * - caps2
+     - 5,407 um2
+     - 185 fF
+   * - sw2
+     - 917 um2
+     - 157 fF
+   * - comparator
+     - 775 um2
+     - 111 fF
+   * - clkgen
+     - 2,225 um2
+     - 349 fF
+   * - bias
+     - 455 um2
+     - 44 fF
+   * - the nine cells' areas added
+     - 32,056 um2
      -
 
-Drawn and extracted, the first integrator settles within 0.018 % (tt), 0.011 % (ss_cold),
-0.016 % (ss_hot) and 0.019 % (ff_hot) of a full step on Magic's netlists (``signoff run
-signoff/integrator1.toml``), with no DRC error in Magic's or KLayout's rules and all three cells
-matched in LVS. The extraction counts the MIM top plate's metal over its bottom plate again, so
-C1 and C2 read 4.7 % high while their ratio holds.
+Each group of cells signs off on its own with no DRC error in Magic's or KLayout's rules and
+every cell matched in LVS: the first integrator with its settling, the second with its OTA's
+phase margin, and the comparator, clock generator and bias with the whole modulator's DC
+tracking, each on its extracted cells at every corner. The extraction counts the MIM top plate's
+metal over its bottom plate again, so every capacitor reads about 5 % high while the ratios hold.
 
 Control logic
 -------------
@@ -490,8 +511,11 @@ Limitations
 - ota1's in-band flicker reads 6.04 to 6.69 uV, above the 6 uV aimed at.
 - A whole-modulator run costs 0.44 s (``supply``) and 0.58 to 0.60 s (``tone``) of CPU a cycle, above the
   0.2 s aimed at.
-- Inside the modulator, with its light clock loads, the clock generator's gap reads 0.79 and
-  1.09 ns and its bottom-plate delay 0.95 and 0.65 ns at tt (10 cycles of the whole modulator's
-  waveforms, saved outside CI), against 1 ns and 0.5 ns aimed at.
-- Only the first integrator is drawn. The second integrator, the bias, the clock generator, the
-  comparator and dsm_ctrl's placement beside the core are schematic or flow results.
+- Inside the modulator, with clkgen drawn and the floorplan's loads, the clock generator's gap
+  reads 0.84 ns at ff_hot with p1 rising after p2 falls (1.11 ns the other way, bottom-plate
+  delays 0.99 and 0.71 ns; 10 cycles of the whole modulator's waveforms in a scratch deck
+  outside CI), against the 1 ns aimed at.
+- The drawn comparator decides from a threshold of -1.49 mV at tt and moves it by 41 uV with the
+  decision it holds, against the 10 uV that it is to resolve.
+- The floorplan places the cells without wiring, so the wire loads between cells are estimates
+  from their ports' half perimeters. dsm_ctrl's placement beside the core is a flow result.

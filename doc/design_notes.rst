@@ -22,6 +22,14 @@ Phase margin of 60.5 degrees at ff_hot
    The top pair's gate capacitance at L = 1 um set the mirror pole too low. L = 0.75 um gave
    67.8 degrees in ``loop1`` for 0.3 dB less gain at tt.
 
+Phase margin under the floorplan's loads
+   ``loop1`` had carried 35, 10, 15 and 140 fF on c1a, c1b, vg and the output, estimates made
+   before anything was drawn. With the floorplan's wire loads and sw2 itself on the output (its
+   y1 switches open in phase 2), ota1's phase margin read 59.4 degrees at ff_hot, because the
+   lighter output raised the unity-gain frequency from 35.2 to 37.3 MHz. caps1 now holds a
+   0.1 pF MIM from the output to vss outside its dummy ring, which gives 61.2 degrees there;
+   settling stays at 0.018 % or less at the four corners.
+
 Thin margin on the NMOS cascode at ss_cold
    The fold node sat at 0.335 V against a mirror node of 0.48 V, 40 mV of margin. A shorter vbnc
    diode (L from 3.3 to 2.5 um) raised it to 108 mV.
@@ -110,7 +118,9 @@ Feedback drive released late
 
 Thin non-overlap at ff_hot
    The first phase drivers gave 0.66 ns edges but only 1.06 ns of gap and 0.55 ns of delay at
-   ff_hot. Smaller drivers (about 0.9 ns edges at ss_cold) give 1.35 ns and 0.71 ns.
+   ff_hot. Smaller drivers (about 0.9 ns edges at ss_cold) gave 1.35 ns and 0.71 ns in the serial
+   chain of that time. The clock generator that replaced it is described under Time steps set by
+   the clock generator.
 
 Reset retiming race
    A single latch on clk would race rst, which is launched on the same falling edge. rst now
@@ -152,6 +162,11 @@ Thin clock margins inside the modulator
    opened. The long-channel delay stages fixed it. With equal nfet and pfet lengths in the
    delay stages, p2db rose 0.3 ns before p2d fell, so p1 closed while p2d was still on; the
    nfets are now about four times longer than the pfets (2.6 um against 0.65 um).
+   With clkgen drawn and the floorplan's loads on the phase lines, the same measurement on 10
+   cycles of the modulator (cycles 20 to 29 at an input of 0.1 V, a scratch deck outside CI)
+   reads 1.13 and 1.47 ns of gap and 1.29 and 0.94 ns of delay at tt, and 0.84 and 1.11 ns of
+   gap and 0.99 and 0.71 ns of delay at ff_hot. The gap with p1 rising after p2 falls stays
+   under the 1 ns aimed at in the fast corner, which ``signoff/pending`` lists.
 
 Simulator settings
 ------------------
@@ -388,3 +403,48 @@ Sink fingers far from a tap
    fingers with a p-tap between each pair of rows, which took ota1 from 3,060 to 5,817 um2. In the
    same script a half width written as ``15 / 2`` was 7 in Tcl's integer arithmetic and put a rail
    0.125 um from a strip's metal (m1.2); it now divides by 2.0.
+
+A failed cell script kept its old layout
+   Magic exits with status 0 after a Tcl error in a script, and the layout rule checked only
+   that a GDS existed, so a broken script left the last good cell in ``build/layout`` and make
+   reported success. The rule now deletes the cell's GDS and .mag before Magic runs.
+
+Notched gate bars in sw2
+   The first sw2 had 74 errors in Magic's rules and 15 in KLayout's, all metal 1 spacing. The
+   half-size dummy has both strips on vg, so two via pads landed 0.44 um apart on one track, and
+   0.24 um gate bars left notches where they met the kit's gate-contact metal on the single
+   0.15 um fingers. Metal 1 now fills the space between neighbouring strips of one net, and the
+   gate bars are 0.4 um wide.
+
+Metal 3 of one net too close in clkgen
+   In the delay columns the nfet and pfet have different lengths, so two metal 3 lines of the
+   same net landed 0.2 to 0.3 um apart (met3.2). Such lines are now joined along their track.
+
+Comparator outputs loaded unequally by p1
+   In the first comparator, p1's track ran beside outp's cross-axis track, and the precharge
+   gate stubs crossed only outn's, so outp had 0.83 fF to p1 and outn 0.44 fF. p1 now has a
+   track of its own above the channel, and each output has exactly one decision line beside it
+   (0.18 fF to p1 on both, 6.65 and 6.61 fF in all). midn's track was 4 % lighter than midp's,
+   because the A fingers of the input pair reach 2.02 um further out; it is now carried on to
+   the same length, and the two are within 0.6 %.
+
+Comparator remembering its last decision
+   Extracted, the drawn comparator decides from a threshold of -1.49 mV at tt, where its
+   schematic reads 0.5 uV, and its threshold depends on the decision it holds: -1530.5 uV after
+   a 1 and -1489.5 uV after a 0 (a scratch deck outside CI, which halves the second cycle's input
+   after a first cycle of +-0.3 V). The 41 uV of hysteresis is above the 10 uV that the
+   comparator is to resolve, and the ``phases`` bench, whose +-10 uV pattern now sits about the
+   threshold that it finds first, still gets decisions wrong. The held decision lines ran beside
+   outp and outn (0.94 fF on the side that the decision favours, 0.27 fF on the other). Moving
+   them into a channel of their own, with ground shields in their place, took those couplings
+   under 0.01 fF but turned the memory into 115 uV of the opposite sign, so that layout was not
+   kept; the drivers of fp and fn, which move 0.5 ns before p1 rises and couple unequally to
+   outp and outn, are the next suspect. At the quantizer the offset and the hysteresis are
+   shaped by both integrators like quantization error, and the whole-modulator rows are met
+   with them; the resolution stays pending.
+
+caps2 without a ground port
+   The schematic of caps2 had no ground port, so its dummy units and substrate ring were drawn
+   on an unlabelled net, which Magic extracts as an untied substrate. caps2 now has a vss port on
+   its ring, as caps1 has.
+

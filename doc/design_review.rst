@@ -285,3 +285,38 @@ A third reading of the plan, after the second landing, added the cases below.
        ss_cold first, then at tt. ota1 and sw1 keep their fingers merged. The record stays at
        5,120 cycles.
      - The CI run's time, and ``tone`` prints its CPU a cycle. Both exist.
+
+Extracted cells in the sign-off runs
+------------------------------------
+
+Each configuration hands its listed cells to the decks from their layouts and drops the decks'
+own includes of them. In the run folder that ``signoff run`` leaves, the file below holds each
+drawn cell under a header line naming its extraction, and the deck beside it (``run.sp``) holds
+only the schematic cells that the configuration does not list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 23 23
+
+   * - Configuration
+     - File
+     - From the layout
+     - From the schematic
+   * - integrator1
+     - ``build/signoff/integrator1/spec/settle/tt/cells.spice``
+     - ota1, caps1, sw1, as Magic extracted them
+     - bias, clkgen, comparator, ota2, caps2, sw2
+   * - integrator2
+     - ``build/signoff/integrator2/spec/loop2/tt/cells.spice``
+     - ota2, caps2, sw2, as Magic extracted them
+     - bias
+   * - loop
+     - ``build/signoff/loop/spec/dc/tt/cells.spice``
+     - comparator, clkgen, bias, as Magic extracted them
+     - ota1, caps1, sw1, ota2, caps2, sw2
+   * - dsm
+     - ``build/signoff/dsm/spec/tone/tt/cells.spice``
+     - all nine; the seven MOS cells with their fingers merged by ``layout/merge_fingers.tcl``
+       (header "extracted by the project"), caps1 and caps2 as Magic extracted them
+     - none
+

@@ -204,6 +204,31 @@ foreach row [list 0 [expr {$rows - 1}]] ring_y [list $ring_bottom $ring_top] {
     }
 }
 
+# Output load
+# It is drawn below the ring to leave the array's matching alone. Its bottom plate shares the
+# ring tie of dummy column 7, and its top plate climbs the east edge to out's track.
+set load_params {w 7 l 7}
+set load_half_y 3.7
+set load_plate_half 3.305
+set load_x [unit_x [expr {$columns - 1}]]
+set load_y [expr {$ring_bottom - $ring_metal / 2.0 - 0.5 - $load_half_y}]
+place_device sky130_fd_pr__cap_mim_m3_1 $load_x $load_y $load_params
+paint_rect m3 [expr {$load_x - 1.0}] [expr {$load_y + $load_half_y}] [expr {$load_x + 1.0}] $ring_bottom
+set x [expr {$load_x + $cap_x}]
+set y [expr {$load_y + $load_half_y + $track}]
+set riser_x [expr {$edge - $track}]
+paint_rect m4 [expr {$x - $track / 2.0}] [expr {$load_y + $load_plate_half - $track}] \
+    [expr {$x + $track / 2.0}] [expr {$y + $track / 2.0}]
+paint_rect m4 [expr {$x - $track / 2.0}] [expr {$y - $track / 2.0}] \
+    [expr {$riser_x + $track / 2.0}] [expr {$y + $track / 2.0}]
+set via3_y [expr {[unit_y 1] - 0.8}]
+paint_rect m4 [expr {$riser_x - $track / 2.0}] [expr {$y - $track / 2.0}] \
+    [expr {$riser_x + $track / 2.0}] $via3_y
+contact via3 $riser_x $via3_y
+paint_rect m3 [expr {$riser_x - $track / 2.0}] [expr {$via3_y - $track / 2.0}] \
+    [expr {$riser_x + $track / 2.0}] [expr {[unit_y 1] + $track / 2.0}]
+contact via2 $riser_x [unit_y 1]
+
 # Ports
 set port_left [expr {$edge - 1.0}]
 add_port c1a m2 $port_left [expr {[unit_y 2] - $track / 2.0}] $edge [expr {[unit_y 2] + $track / 2.0}] 1

@@ -1,13 +1,12 @@
 Model parameters: comparator offset
-* Clock generator and comparator with the loads of phases. The input climbs 0.1 mV a cycle
-* through zero, and the offset is read where the decisions turn from 0 to 1.
+* Clock generator and comparator with the loads of phases. The offset is found by halving: each
+* run holds inp at one level for three cycles, and its last decision moves the upper or lower bound.
 
 .param per=195.3125n
 .param delay=20n
-.param cycles=14
-.param start=-0.65m
-.param climb=0.1m
+.param cycles=3
 .csparam half={vdd/2}
+.csparam agnd={vagnd}
 
 * supply, clock and reset released on the falling clk edge of cycle 1
 vdd vdd 0 {vdd}
@@ -16,8 +15,8 @@ rclk clk_source clk 50
 vrst rst_source 0 pwl(0 {vdd} {delay+1.5*per} {vdd} {delay+1.5*per+0.5n} 0)
 rrst rst_source rst 50
 
-* input ramp, equal source impedances as in phases
-vinp inp_source 0 pwl(0 {vagnd+start} {delay+cycles*per} {vagnd+start+cycles*climb})
+* input held at its trial level, equal source impedances as in phases
+vinp inp_source 0 dc {vagnd}
 vinn inn_source 0 {vagnd}
 rinp inp_source inp 1k
 cinp inp 0 0.5p
@@ -50,31 +49,58 @@ cbit bit 0 10f
 .tran 0.02n {delay+cycles*per}
 
 .control
-save bit inp inn
-run
+save bit
 let per = 195.3125n
 let delay = 20n
-let start = -0.65m
-let climb = 0.1m
-let cycles = 14
+let cycles = 3
+let t_read = delay + (cycles - 0.1)*per
 
-* first cycle that decides 1; the flip lies between its decision and the one before
-let first = -1
-let k = 2
-while k < cycles
-  let t_read = delay + (k + 0.9)*per
-  meas tran level find v(bit) at=$&t_read
-  if first < 0 & level > $&half
-    let first = k
-  end
+* Bounds of +-10 mV, halved 16 times, leave a bracket of 0.3 uV. Both bounds are tried first,
+* so a comparator that decides alike at both gives no figure.
+let low = -10m
+let high = 10m
+let trials = 16
+let decided = vector(2)
+let k = 0
+foreach bound -10m 10m
+  let level = agnd + $bound
+  alter vinp dc = $&level
+  run
+  let value = -1
+  meas tran value find v(bit) at=$&t_read
+  let decided[k] = value
   let k = k + 1
+  destroy tran1
 end
-if first < 0
-  echo "comparator never decided 1 over the ramp"
+if decided[0] < 0 | decided[1] < 0 | decided[0] > half | decided[1] < half
+  echo "comparator does not decide 0 at -10 mV and 1 at +10 mV"
 else
-  let t_flip = delay + (first - 0.5)*per
-  let offset_mv = 1000*(start + climb*t_flip/(cycles*per + delay)*cycles)
-  echo "comparator_offset_mv = $&offset_mv"
+  let k = 0
+  while k < trials
+    let middle = (low + high)/2
+    let level = agnd + middle
+    alter vinp dc = $&level
+    run
+    let value = -1
+    meas tran value find v(bit) at=$&t_read
+    if value < 0
+      echo "comparator trial $&k gave no decision"
+      break
+    end
+    if value > half
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy tran1
+    let k = k + 1
+  end
+  if k = trials
+    let offset_mv = 1000*(low + high)/2
+    let bracket_uv = 1e6*(high - low)
+    echo "comparator_offset_mv = $&offset_mv"
+    echo "comparator_bracket_uv = $&bracket_uv"
+  end
 end
 .endc
 .end

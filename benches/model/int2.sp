@@ -21,8 +21,8 @@ xint2 vdd 0 y1 vrefp vrefn vcmi vagnd y2 vbn vbnc vbp vbpc
 + p1 p1b p1d p1db p2 p2b p2d p2db fp fpb fn fnb rsti rstib integrator2
 xcmp vdd 0 cmp vagnd p1 p1b p2d p2db fp fpb fn fnb bit comparator
 cbit bit 0 10f
-* wiring and the comparator that integrator 2 drives in the modulator
-cy2 y2 0 30f
+* y2's wiring (17.5 fF in the floorplan) and the comparator's input pair
+cy2 y2 0 19.5f
 
 * references through 50 Ohm with 100 nF
 vrp vrefp_src 0 {vrefp}
@@ -41,7 +41,8 @@ ccm vcmi 0 100n
 * odd cycles: y1 high with vrefn fed back; even cycles the reverse
 vy1 y1_src 0 pulse({vagnd-(1-hold)*0.3} {vagnd+(1-hold)*0.3} {(0.75+late)*tclk} 0.5n 0.5n {tclk-0.5n} {2*tclk})
 ry1 y1_src y1 100
-cwy1 y1 0 20f
+* y1's wiring in the floorplan
+cwy1 y1 0 13.9f
 vcmp cmp_src vagnd_src pulse(0.05 -0.05 {(0.75+late)*tclk} 0.5n 0.5n {tclk-0.5n} {2*tclk})
 rcmp cmp_src cmp 1k
 

@@ -40,7 +40,8 @@ lout1a out_s vagnd 1e9
 xsw1b vdd 0 vin vrefp vrefn vcmi vagnd c1a_i c1b_i vg_i out_i 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sw1
 xcap1b c1a_i c1b_i vg_i out_i 0 caps1
 xota1 vdd 0 vcmi vg_i out_i vbn vbnc vbp vbpc ota1
-cw1 out_i 0 26f
+* y1's wiring in the floorplan
+cw1 out_i 0 13.9f
 * The servo sets the operating point through the inductor and is open at every analysed frequency
 * (1e15 H in the in-band run).
 eservo1 servo1 vcmi out_i vagnd 100
@@ -48,15 +49,16 @@ lservo1 servo1 vg_i 1e9
 
 * C3 and C3d sampling in phase 1
 xsw2a vdd 0 y1 vrefp vrefn vcmi vagnd c3a_s c3da_s c3b_s vg2_s out2_s vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd sw2
-xcap2a c3a_s c3da_s c3b_s vg2_s out2_s caps2
+xcap2a c3a_s c3da_s c3b_s vg2_s out2_s 0 caps2
 lvg2a vg2_s vcmi 1e9
 lout2a out2_s vagnd 1e9
 
 * C3 and C3d into ota2 in phase 2
 xsw2b vdd 0 y1 vrefp vrefn vcmi vagnd c3a_i c3da_i c3b_i vg2_i out2_i 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd sw2
-xcap2b c3a_i c3da_i c3b_i vg2_i out2_i caps2
+xcap2b c3a_i c3da_i c3b_i vg2_i out2_i 0 caps2
 xota2 vdd 0 vcmi vg2_i out2_i vbn vbnc vbp vbpc ota2
-cw2 out2_i 0 60f
+* y2's wiring in the floorplan and the comparator's input pair
+cw2 out2_i 0 19.5f
 eservo2 servo2 vcmi out2_i vagnd 100
 lservo2 servo2 vg2_i 1e9
 

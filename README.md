@@ -7,8 +7,8 @@ across a 20 kHz band at a 5.12 MHz clock (OSR 128), targets at least 72 dB SNDR,
 OTAs with a pfet_01v8_lvt input quad in cross-coupled common centroid; transmission gates do the
 switching, and a StrongARM comparator drives the one-bit feedback switches.
 
-The whole modulator exists as hand-written transistor-level SPICE, and the first integrator (ota1,
-caps1 and sw1) is drawn in Magic from the kit's device generators. The control logic dsm_ctrl is
+The whole modulator exists as hand-written transistor-level SPICE, and all nine of its leaf cells
+are drawn in Magic from the kit's device generators. The control logic dsm_ctrl is
 synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow, and runs in Icarus
 inside every whole-modulator bench through ngspice's d_cosim. In ngspice, with the drawn cells
 simulated from their extracted layouts, the modulator converts a tone and tracks DC inputs at every
@@ -118,30 +118,45 @@ clock loads where the old chain's collapsed to about 2 ns. Device bypass in ngsp
 a shortened tone run and is not in the decks, because the convergence comparison of `dc`, `offset`
 and `supply` has not been run with it. The design notes list what was measured and tried.
 
-## First integrator layout
+## Layout
 
-ota1, caps1 and sw1 are drawn by `layout/ota1.tcl`, `layout/caps1.tcl` and `layout/sw1.tcl` from
-the kit's device generators, with hand-placed wires. They sit side by side as caps1, sw1 and ota1,
-with the virtual-ground switch at the end of sw1 next to caps1's top-plate ports.
+Every leaf cell is drawn by a Magic Tcl script in `layout/` from the kit's device generators,
+with hand-placed wires and no router. `make layout` builds them into `build/layout/`, and `make
+merged` merges the fingers of the MOS cells' extracted netlists, which every whole-modulator and
+block bench simulates. Three configurations sign the cells off on their own, each with one row on
+the extracted cells at every corner:
+
+| Configuration | Cells | Row |
+|---|---|---|
+| `signoff/integrator1.toml` | ota1, caps1, sw1 | settling |
+| `signoff/integrator2.toml` | ota2, caps2, sw2 | ota2_phase_margin |
+| `signoff/loop.toml` | comparator, clkgen, bias | dc_tracking (the whole modulator, integrators from their schematics) |
 
 | Cell | Area | Wiring capacitance | Matching |
 |---|---|---|---|
 | ota1 | 5,817 um2 | 852 fF | input quad in 2x2 cross-coupled common centroid (ma1 mb1 over mb2 ma2) inside a ring of dummy fingers and rows; mirror pair interdigitated; each folding sink a stack of three devices, in rows that alternate the two sides with a p-tap between row pairs |
-| caps1 | 13,192 um2 | 513 fF | 48 equal units on one pitch: C1's four at the centre of C2's sixteen, with 28 dummies around them |
+| caps1 | 14,264 um2 | 523 fF | 48 equal units on one pitch: C1's four at the centre of C2's sixteen, with 28 dummies around them; ota1's 0.1 pF output load outside the ring |
 | sw1 | 800 um2 | 140 fF | one row of switches, nfets over pfets, phase lines along the row |
-| core | 19,809 um2 | | the three cells' own areas added |
+| ota2 | 1,396 um2 | 221 fF | input quad as single fingers, ABBA over BAAB, with end dummies in its own tail-tied well; sinks interdigitated A B B A A B B A; mirror pair A B B A |
+| caps2 | 5,407 um2 | 185 fF | 27 units of 0.25 pF on one pitch and in one orientation: C4 C4 C3 C3d C3 C4 C4 in the middle row, 20 dummies around them |
+| sw2 | 917 um2 | 157 fF | one row beside caps2, nfets over pfets, the virtual-ground switch and its dummy next to the top-plate ports |
+| comparator | 775 um2 | 111 fF | mirror image about one axis; input pair A B B A between dummies; outp and outn within 0.5 % of each other in extracted capacitance |
+| clkgen | 2,225 um2 | 349 fF | the p1 and p2 chains mirror images about the clock inverter; each phase line within 2 % of its twin |
+| bias | 455 um2 | 44 fF | reference diode and mirror nfets as 3.75/3 unit fingers of the OTA sinks, every device in one orientation |
 
-`signoff run signoff/integrator1.toml` finds no DRC error in Magic's or KLayout's rules, matches
-all three cells in LVS and judges settling on Magic's extracted netlists at every corner: 0.018 %
-at tt, 0.011 % at ss_cold, 0.016 % at ss_hot and 0.019 % at ff_hot (limit 0.1 %). These differ
-from the whole-modulator configuration's settle row by up to 0.001 %, because that one takes the
-netlists with their fingers merged (design notes, under Layout). The extraction counts the MIM
-top plate's metal over its bottom plate again, so C1 and C2 both read 4.7 % high while their
-ratio holds.
+The nine cells sit in one core outline of 310.3 by 162.7 um (50,478 um2), with 32,056 um2 of
+cells. `tclsh layout/floorplan.tcl` places them, with no wiring, and draws the picture below
+through `layout/core_png.py`. The second integrator sits over the first, each switch row beside
+its capacitor array, and the bias generator, ota2, the comparator and the clock generator stack
+east of ota1. Every net between cells is taken as a metal 2 track as long as the half perimeter
+of its ports, at the kit's 82.5 aF/um for a 0.4 um track over the substrate; those loads stand
+in `cells/integrator1.spice`, `cells/integrator2.spice` and `cells/dsm.spice` with their lengths
+beside them. The phase lines come to about 22 fF each.
 
-![First integrator core](doc/integrator1_layout.png)
+![Core floorplan](doc/floorplan.png)
 
-The picture is drawn by `layout/core_png.py` from the built GDS.
+The extraction counts the MIM top plate's metal over its bottom plate again, so every capacitor
+reads about 5 % high while the ratios hold.
 
 ## Planted faults
 
@@ -150,10 +165,11 @@ fault check passes only if the named check goes from pass to fail on that copy.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| ota2_sink_bias | ota2's folding sinks on the cascode bias line vbnc instead of vbn | ota_gain (dsm) |
-| bias_vbnc_source | the pfet feeding the vbnc diode drawn at the reference diode's width | sndr, through the model's block decks (dsm) |
+| ota2_sink_bias | ota2's folding sinks on the cascode bias line vbnc instead of vbn, drawn and in the schematic | ota_gain (dsm) |
+| bias_vbnc_source | the pfet feeding the vbnc diode at the reference diode's width, drawn and in the schematic | sndr, through the model's block decks (dsm) |
 | dsm_ctrl_quiet_reload | overload and en resets no longer reload the run counter's quiet count | logic_bench (dsm) |
 | caps1_c1b_strap_row | C1's top-plate strap drawn in the wrong row gap of caps1 | LVS (integrator1) |
+| comparator_input_drains | the input pair's drains exchanged in the comparator's layout | LVS (loop) |
 
 ## Using it
 
@@ -169,16 +185,17 @@ On a fresh machine:
     bash .ci/run        # installs what the project uses, then runs make test
     make                # the whole modulator at typical, printing its figures
 
-`make test` runs the pytest tests, draws ota1, caps1 and sw1 into `build/layout/` (`make layout`),
-merges the fingers of their extracted netlists (`make merged`), builds the Icarus image of dsm_ctrl
+`make test` runs the pytest tests, draws the nine leaf cells into `build/layout/` (`make layout`),
+merges the fingers of the MOS cells' extracted netlists (`make merged`), builds the Icarus image of dsm_ctrl
 that the whole-modulator benches load (`make cosim`), runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`. `make logic` runs the logic bench and the flow alone.
 `make sweep` runs the model's input-level sweep and the longest run of equal bits against DC level
 (about 2 minutes). `make plots` runs the benches behind the datasheet curves at tt and redraws them
 with `doc/plots.py` (about 45 minutes, mostly the tone record). `make design` runs the two design
-benches with no row, `switches` and `phases`, at every corner. `make convergence` compares the
+benches with no row, `switches` and `phases`, at every corner. `phases` fails on the drawn comparator,
+whose decisions on its +-10 uV pattern go wrong (`signoff/pending`, row comparator_resolution). `make convergence` compares the
 whole-modulator figures at tt and ff_hot with a run at reltol = 1e-5; it takes hours, mostly in the
-two tight tone runs. `klayout -zz -r layout/core_png.py` redraws `doc/integrator1_layout.png` from
+two tight tone runs. `tclsh layout/floorplan.tcl` redraws `doc/floorplan.png` from
 the built GDS.
 
 ## Ports of dsm
@@ -211,12 +228,12 @@ the built GDS.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: leaf cells, then `integrator1`, `integrator2` and `dsm` with wire loads |
+| `cells/` | one subcircuit a file: leaf cells, then `integrator1`, `integrator2` and `dsm` with the floorplan's wire loads |
 | `rtl/` | the control logic `dsm_ctrl.sv` |
 | `model/` | the real-number model `dsm_model.sv`, with its 1/f source of ota1's flicker, and the testbench that runs it on the benches' records |
 | `benches/` | ngspice decks, `modulator.inc` (the whole-modulator fixture) with `dsm_ctrl.inc` (d_cosim and bridges), the model's parameter decks in `benches/model/`, the command benches `model.tcl`, `agreement.tcl`, `logic.tcl` and `flow.tcl`, the logic testbenches in `benches/logic/`, the spectrum measurement, the CPU-time script, the convergence comparison and the ideal loop's SQDR spread |
 | `flow/` | the stock flow's design configuration and constraints for dsm_ctrl |
-| `layout/` | Magic Tcl scripts of ota1, caps1 and sw1 with their shared procedures, the finger merge of extracted netlists and the script of the core picture |
-| `signoff/` | the locked limits (`integrator2.limits.toml` and `loop.limits.toml` wait for their cells to be drawn), the configurations `dsm.toml` (whole modulator, model and logic) and `integrator1.toml` (drawn first integrator), and the pending list |
+| `layout/` | Magic Tcl scripts of the nine leaf cells with their shared procedures, the finger merge of extracted netlists, the floorplan script and its picture script |
+| `signoff/` | the locked limits, the configurations `dsm.toml` (whole modulator, model and logic), `integrator1.toml`, `integrator2.toml` and `loop.toml` (the drawn cells in three groups), and the pending list |
 | `tests/` | pytest tests of the spectrum measurement, the spread script, the CPU-time script and the model's flicker source (run alone in Icarus by `dsm_flicker_tb.sv`); `tests/cases/` holds the logs that the CPU-time tests read, `tests/faults/` the planted faults |
-| `doc/` | the datasheet with its curves and their script, the design review table, the design notes, the crossing runs and the core picture |
+| `doc/` | the datasheet with its curves and their script, the design review table, the design notes, the crossing runs and the floorplan picture |
