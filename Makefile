@@ -39,7 +39,7 @@ convergence: cosim
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic exits 0 after an error in a script, so the old cell is removed first and a missing one fails.
-build/layout/%.gds: layout/%.tcl layout/common.tcl | build/layout
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mim_array.tcl layout/single_finger.tcl | build/layout
 	@rm -f $@ build/layout/$*.mag
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; cat build/layout/$*.log; exit 1; }

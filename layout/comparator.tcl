@@ -68,23 +68,6 @@ proc to_rail {reference y} {
     paint_rect m1 [expr {$x - 0.115}] [expr {min($y, $from)}] [expr {$x + 0.115}] [expr {max($y, $from)}]
 }
 
-# Tap diffusion and li over the whole rectangle, contacts 0.4 um short of each end
-proc tap_strip {kind x1 y1 x2 y2} {
-    set margin 0.4
-    if {$x2 - $x1 > $y2 - $y1} {
-        set contact [list [expr {$x1 + $margin}] $y1 [expr {$x2 - $margin}] $y2]
-        set metal [list $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]]
-    } else {
-        set contact [list $x1 [expr {$y1 + $margin}] $x2 [expr {$y2 - $margin}]]
-        set metal [list [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2]
-    }
-    paint_rect ${kind}sd $x1 $y1 $x2 $y2
-    paint_rect li $x1 $y1 $x2 $y2
-    paint_rect m1 {*}$metal
-    paint_rect ${kind}sc {*}$contact
-    paint_rect mcon {*}$contact
-}
-
 # Floorplan
 # Rows from the bottom: input pair and tail (R1), latch and buffer nfets (R2), their pfets (R3),
 # driver pfets (R4) and driver nfets (R5). Channels a to f lie below, between and above the rows

@@ -1,11 +1,5 @@
-# Floorplan of the modulator core: the nine built cells in rows, with no wiring
+# Core floorplan of the nine built cells, with the wire loads between them
 # tclsh layout/floorplan.tcl  (from the project root, after make layout)
-#
-# Writes build/floorplan/placement.txt and build/floorplan/loads.txt, and draws
-# doc/floorplan.png through layout/core_png.py. Each net between cells is taken as
-# a metal2 track as long as the half perimeter of its port labels' bounding box,
-# over the substrate and with no neighbour; its load is that length times the
-# kit's metal2 capacitance per micrometre.
 
 set build build/layout
 set out build/floorplan
@@ -152,6 +146,8 @@ proc flatten {subcircuits name prefix connections leaves pins} {
 }
 
 # metal2 to substrate per um of a track, from the kit's first extraction style
+# A net between cells is taken as one metal2 track as long as the half perimeter of its port
+# labels, over the substrate and with no neighbour.
 
 proc metal2_af_per_um {tech width} {
     set channel [open $tech]

@@ -29,24 +29,6 @@ proc vertical_m3 {x y1 y2 via_ys {width 0.4}} {
     }
 }
 
-# Tap diffusion and li cover the whole rectangle. The contacts stop 0.4 um short of each end, so
-# strips that meet at a corner keep their cuts apart.
-proc tap_strip {kind x1 y1 x2 y2} {
-    set margin 0.4
-    if {$x2 - $x1 > $y2 - $y1} {
-        set contact [list [expr {$x1 + $margin}] $y1 [expr {$x2 - $margin}] $y2]
-        set metal [list $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]]
-    } else {
-        set contact [list $x1 [expr {$y1 + $margin}] $x2 [expr {$y2 - $margin}]]
-        set metal [list [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2]
-    }
-    paint_rect ${kind}sd $x1 $y1 $x2 $y2
-    paint_rect li $x1 $y1 $x2 $y2
-    paint_rect m1 {*}$metal
-    paint_rect ${kind}sc {*}$contact
-    paint_rect mcon {*}$contact
-}
-
 # Strips of a 12-finger row that two devices share: sources on the odd strips and the drain
 # strips alternating A B A B A B A.
 proc shared_row_strips {origin pitch} {

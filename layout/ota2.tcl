@@ -49,23 +49,6 @@ proc strip_extensions {xs y1 y2} {
     }
 }
 
-# Tap diffusion and li cover the whole rectangle, with the contacts 0.4 um short of each end.
-proc tap_strip {kind x1 y1 x2 y2} {
-    set margin 0.4
-    if {$x2 - $x1 > $y2 - $y1} {
-        set contact [list [expr {$x1 + $margin}] $y1 [expr {$x2 - $margin}] $y2]
-        set metal [list $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]]
-    } else {
-        set contact [list $x1 [expr {$y1 + $margin}] $x2 [expr {$y2 - $margin}]]
-        set metal [list [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2]
-    }
-    paint_rect ${kind}sd $x1 $y1 $x2 $y2
-    paint_rect li $x1 $y1 $x2 $y2
-    paint_rect m1 {*}$metal
-    paint_rect ${kind}sc {*}$contact
-    paint_rect mcon {*}$contact
-}
-
 # m1 gate bar beside a row, 0.2 um off the diffusion edge (side 1 above, -1 below)
 proc gate_bar {edge side x1 x2} {
     set near [expr {$edge + $side * 0.2}]
