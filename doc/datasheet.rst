@@ -158,7 +158,7 @@ An input beyond full scale saturates the integrators, and the bitstream then hol
 64 identical bits dsm_ctrl raises rst for two cycles, which empties both integrators, and pulses
 ovl. The run counter restarts four cycles after rst falls, so a reset never counts as overload. The
 threshold was set with the model and its clipping integrators. At 0.9 of full scale the longest run
-is 30 bits for a positive DC input, 32 for a negative one and 27 for a tone, and at 1.05 of full
+is 29 bits for a positive DC input, 30 for a negative one and 27 for a tone, and at 1.05 of full
 scale every bit is equal (``make sweep`` at tt). The logic testbench runs dsm_ctrl around the
 model and checks that ovl stays low at 0.9 of full scale, DC of either sign and a tone, and fires
 every 70 cycles at 1.05.
@@ -166,11 +166,11 @@ every 70 cycles at 1.05.
 Performance
 -----------
 
-Every figure below comes from one run of ``signoff run signoff/dsm.toml`` and ``signoff run
-signoff/integrator1.toml`` in the clean-clone run of ``.ci/run`` on commit ef92563, which
-passed both (SIGNOFF PASS). "Transistors" means the whole modulator in ngspice with ota1, caps1 and sw1
-simulated from their extracted layouts (capacitance only) and every other block from its
-schematic, with dsm_ctrl in Icarus through d_cosim. "Model" means the real-number model with the
+Every figure below comes from one run of ``signoff run signoff/dsm.toml`` in the clean-clone
+run of ``.ci/run`` on commit 28bf993, which passed it (SIGNOFF PASS). "Transistors" means the
+whole modulator in ngspice with all nine cells simulated from their extracted layouts
+(capacitance only, the MOS cells with their fingers merged) and the floorplan's wire loads
+between them, with dsm_ctrl in Icarus through d_cosim. "Model" means the real-number model with the
 parameters that the block decks measured at that corner, on the same netlists. Corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
 
@@ -187,80 +187,80 @@ parameters that the block decks measured at that corner, on the same netlists. C
      - Run
    * - SNDR in 20 kHz, -6 dBFS 2 kHz tone, 81,920 cycles with noise and ota1's flicker
      - at least 72 dB
-     - 79.2
+     - 79.0
      - 79.7
      - 78.9
-     - 78.1
+     - 78.0
      - model
    * - SQDR on the 5,120-cycle tone record
      - at least 72 dB
-     - 84.0
-     - 82.4
-     - 83.1
-     - 84.2
+     - 83.8
+     - 82.9
+     - 82.8
+     - 84.4
      - tone, transistors
    * - SQDR on the same record, noise off
      -
-     - 82.7
-     - 85.0
-     - 84.4
-     - 84.3
+     - 82.6
+     - 86.5
+     - 81.0
+     - 82.8
      - model
    * - SQDR over 30 nearby records, mean +- sigma
      -
-     - 82.9 +- 0.4
-     - 84.2 +- 0.5
-     - 84.0 +- 0.6
-     - 84.8 +- 1.2
+     - 82.7 +- 0.3
+     - 84.9 +- 1.5
+     - 80.7 +- 0.6
+     - 83.8 +- 0.5
      - model (``make spread``)
    * - second harmonic on the record (dBc)
      -
-     - -102.0
-     - -91.0
-     - -92.1
-     - -101.5
+     - -99.0
+     - -89.4
+     - -90.8
+     - -99.1
      - tone, transistors
    * - second harmonic on the record, noise off (dBc)
      -
-     - -91.4
-     - -98.3
-     - -92.3
+     - -90.1
+     - -96.9
+     - -90.3
      - -92.4
      - model
    * - DC tracking at 0 and +-40 % of full scale, % of span
      - at most 1 %
-     - 0.42
+     - 0.41
      - 0.30
      - 0.30
      - 0.58
      - dc, transistors
    * - model against transistors on the same DC means, % of span
      - at most 0.5 %
-     - 0.019
-     - 0.017
-     - 0.014
-     - 0.028
+     - 0.006
+     - 0.006
+     - 0.004
+     - 0.011
      - agreement
    * - input-referred offset, mean +-3 sigma of 30 mismatch samples (mV)
      - +-15 mV
-     - -8.9 to 0.9
-     - -8.2 to 2.0
-     - -7.9 to 1.8
-     - -9.9 to -0.6
+     - -9.1 to 1.4
+     - -8.5 to 2.6
+     - -8.2 to 2.3
+     - -10.1 to -0.2
      - offset, transistors
    * - first integrator settling after a full reference step, % of the step
      - at most 0.1 %
-     - 0.018
-     - 0.011
-     - 0.016
-     - 0.018
+     - 0.017
+     - 0.013
+     - 0.019
+     - 0.020
      - settle, transistors
    * - e+ and e- (vrefp and vrefn steps), %
      -
-     - 0.018, 0.006
-     - 0.011, 0.010
-     - 0.016, 0.010
-     - 0.018, 0.008
+     - 0.017, 0.007
+     - 0.013, 0.009
+     - 0.019, 0.008
+     - 0.020, 0.005
      - settle, transistors
    * - OTA DC gain over +-0.3 V, least of both OTAs (dB)
      - at least 60 dB
@@ -271,24 +271,24 @@ parameters that the block decks measured at that corner, on the same netlists. C
      - ota_dc, transistors
    * - ota1 phase margin (deg) and unity-gain frequency (MHz)
      - at least 60 deg
-     - 69.5, 35.3
-     - 75.9, 33.8
-     - 73.4, 30.2
-     - 61.3, 35.4
+     - 69.4, 35.1
+     - 75.9, 33.3
+     - 73.4, 29.8
+     - 61.2, 35.3
      - loop1, transistors
    * - ota2 phase margin (deg)
      - at least 60 deg
-     - 85.1
-     - 96.9
-     - 93.5
-     - 80.0
+     - 83.5
+     - 95.2
+     - 91.8
+     - 78.0
      - loop2, transistors
    * - noise estimate at the first integrator's input, rms a cycle (uV)
      -
-     - 147.5
-     - 129.8
-     - 146.8
-     - 170.8
+     - 141.7
+     - 125.0
+     - 141.1
+     - 163.7
      - model
    * - ota1's in-band flicker at the first integrator's input, 20 Hz to 20 kHz (uV rms)
      -
@@ -299,22 +299,22 @@ parameters that the block decks measured at that corner, on the same netlists. C
      - model
    * - latest change of bit after the rising clk edge, zero input (ns)
      -
-     - 1.9
-     - 2.8
-     - 2.6
-     - 1.6
+     - 3.4
+     - 5.3
+     - 4.8
+     - 2.5
      - dc, transistors
    * - supply current while converting (uA)
      - at most 300 uA
-     - 182.7
+     - 185.5
      -
      -
      -
      - supply, transistors
 
 The SNDR row of the specification is read from the model at every corner, with ota1's flicker in
-band, and the stretch target of 80 dB at tt is missed by 0.8 dB. The model's SNDR lies under its
-noise-off record because the estimated noise, most of it ota1's in phase 2, costs 3 to 6 dB.
+band, and the stretch target of 80 dB at tt is missed by 1.0 dB. The model's SNDR lies under its
+noise-off record because the estimated noise, most of it ota1's in phase 2, costs 2 to 7 dB.
 
 The curves below are drawn by ``doc/plots.py`` from the benches' outputs, and ``make plots``
 runs them all again. The spectrum, the loop gain and the settling waveform come from the
@@ -324,9 +324,10 @@ sweep is ``benches/model_sweep.tcl`` with that run's tt parameters.
 One 5,120-cycle record's SQDR is a draw from a spread of about 1.2 dB, because the loop is chaotic
 (84.8 +- 1.2 dB for the ideal loop over the same record), so transistor and model records can
 differ by that much with nothing missing from the model. The model's second harmonic, which comes
-from the first integrator's settling as its block deck measures it, reads 9 to 11 dB above the
-transistors' at tt and ff_hot, equal at ss_hot and 7 dB under at ss_cold, where the transistors'
-record lies 1.8 dB under the model's spread.
+from the first integrator's settling as its block deck measures it, reads 7 to 9 dB above the
+transistors' at tt and ff_hot, within 0.5 dB of it at ss_hot and 7.5 dB under at ss_cold. The
+transistors' records lie inside the model's 30-record range at ss_cold and ff_hot, and 0.2 and
+1.0 dB over its greatest draw at tt and ss_hot.
 
 .. image:: spectrum_tt.png
 
@@ -337,7 +338,7 @@ transient, so the transistor record holds quantisation noise and distortion only
 .. image:: sndr_level.png
 
 SNDR against input level comes from the model at tt with noise (81,920 cycles, a 2 kHz tone in
-bin 32). It peaks at 80.5 dB at -2 dBFS. Above about -1 dBFS the integrators clip and the SNDR
+bin 32). It peaks at 80.3 dB at -2 dBFS. Above about -1 dBFS the integrators clip and the SNDR
 collapses, and at full scale the bitstream holds runs of hundreds of equal bits.
 
 Noise
@@ -347,9 +348,9 @@ ngspice has no periodic noise analysis, so the model's noise is an estimate from
 phase network of each integrator, with its switches held by DC gate levels. The noise voltage on
 the sampling capacitor, integrated from 1 kHz to 10 GHz, is taken as what the capacitor holds when
 its switches open, and the model adds it as a Gaussian sample every cycle at the integrator's
-input (fixed seed). At tt the first integrator adds 147.5 uV rms a cycle, most of it from ota1
-in the integration phase. Taken as white, 1/128 of that power falls in the band, 13.0 uV rms. The
-second integrator's 308 uV rms is shaped by the first and costs little.
+input (fixed seed). At tt the first integrator adds 141.7 uV rms a cycle, most of it from ota1
+in the integration phase. Taken as white, 1/128 of that power falls in the band, 12.5 uV rms. The
+second integrator's 297 uV rms is shaped by the first and costs little.
 
 ota1's flicker noise is different. At the virtual ground it is handed to C2 every cycle like an
 input offset, so it is not shaped, and its in-band power is the integral of its density over the
@@ -370,41 +371,41 @@ record.
      - ss_hot
      - ff_hot
    * - white
-     - 13.0
-     - 11.5
-     - 13.0
-     - 15.1
+     - 12.5
+     - 11.0
+     - 12.5
+     - 14.5
    * - ota1's flicker
      - 6.38
      - 6.69
      - 6.53
      - 6.04
    * - second harmonic
-     - 3.8
-     - 1.7
-     - 3.4
+     - 4.4
+     - 2.0
+     - 4.3
      - 3.4
    * - quantisation
-     - 9.7
-     - 7.7
-     - 7.8
-     - 7.9
+     - 9.5
+     - 6.4
+     - 11.9
+     - 9.6
    * - root-sum-square
-     - 17.9
-     - 15.5
-     - 16.9
-     - 18.4
+     - 17.5
+     - 14.5
+     - 18.9
+     - 18.7
    * - SNDR it gives (dB)
-     - 78.0
-     - 79.2
-     - 78.5
-     - 77.7
+     - 78.1
+     - 79.8
+     - 77.5
+     - 77.6
 
 The flicker comes from ota1's top pair (37 % of it at tt), its stacked folding sinks (30 %) and
 its input quad (32 %), and under 2 % from everything else. Before the sinks were stacked it read
-12.6 uV at tt, 80 % of it from the sinks. The budget lies 0.4 to 1.2 dB under the model's SNDR,
-because the 81,920-cycle record has no bin below about 94 Hz, where 22 % of the flicker power
-lies.
+12.6 uV at tt, 80 % of it from the sinks. The budget lies 0.9, 1.4 and 0.4 dB under the model's
+SNDR at tt, ss_hot and ff_hot, because the 81,920-cycle record has no bin below about 94 Hz, where
+22 % of the flicker power lies, and 0.1 dB over it at ss_cold.
 
 .. image:: ota1_loop.png
 
@@ -509,13 +510,13 @@ Limitations
   modulator's SNDR is known only through the model and its .noise estimate.
 - The model's second harmonic differs from the transistors' by up to 11 dB, in either direction.
 - ota1's in-band flicker reads 6.04 to 6.69 uV, above the 6 uV aimed at.
-- A whole-modulator run costs 0.44 s (``supply``) and 0.58 to 0.60 s (``tone``) of CPU a cycle, above the
-  0.2 s aimed at.
+- A whole-modulator run on the nine extracted cells costs 0.52 s (``supply``) and 0.59 to 0.62 s
+  (``tone``) of CPU a cycle, above the 0.2 s aimed at.
 - Inside the modulator, with clkgen drawn and the floorplan's loads, the clock generator's gap
   reads 0.84 ns at ff_hot with p1 rising after p2 falls (1.11 ns the other way, bottom-plate
   delays 0.99 and 0.71 ns; 10 cycles of the whole modulator's waveforms in a scratch deck
   outside CI), against the 1 ns aimed at.
-- The drawn comparator decides from a threshold of -1.49 mV at tt and moves it by 41 uV with the
+- The drawn comparator decides from a threshold of -1.50 mV at tt and moves it by 41 uV with the
   decision it holds, against the 10 uV that it is to resolve.
 - The floorplan places the cells without wiring, so the wire loads between cells are estimates
   from their ports' half perimeters. dsm_ctrl's placement beside the core is a flow result.

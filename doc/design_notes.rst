@@ -28,7 +28,7 @@ Phase margin under the floorplan's loads
    y1 switches open in phase 2), ota1's phase margin read 59.4 degrees at ff_hot, because the
    lighter output raised the unity-gain frequency from 35.2 to 37.3 MHz. caps1 now holds a
    0.1 pF MIM from the output to vss outside its dummy ring, which gives 61.2 degrees there;
-   settling stays at 0.018 % or less at the four corners.
+   settling reads 0.020 % or less at the four corners in the clean-clone CI run on 28bf993.
 
 Thin margin on the NMOS cascode at ss_cold
    The fold node sat at 0.335 V against a mirror node of 0.48 V, 40 mV of margin. A shorter vbnc
@@ -429,8 +429,8 @@ Comparator outputs loaded unequally by p1
    the same length, and the two are within 0.6 %.
 
 Comparator remembering its last decision
-   Extracted, the drawn comparator decides from a threshold of -1.49 mV at tt, where its
-   schematic reads 0.5 uV, and its threshold depends on the decision it holds: -1530.5 uV after
+   Extracted, the drawn comparator decides from a threshold of -1.50 mV at tt (model bench in the
+   clean-clone CI run), where its schematic reads 0.5 uV, and its threshold depends on the decision it holds: -1530.5 uV after
    a 1 and -1489.5 uV after a 0 (a scratch deck outside CI, which halves the second cycle's input
    after a first cycle of +-0.3 V). The 41 uV of hysteresis is above the 10 uV that the
    comparator is to resolve, and the ``phases`` bench, whose +-10 uV pattern now sits about the

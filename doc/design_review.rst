@@ -218,6 +218,18 @@ A review of the second landed modulator added the cases below.
        the script.
      - ``tests/test_cpu_per_cycle.py`` gives a known answer with whole and with fractional
        seconds, and four broken logs and a missing log that must fail. Exists.
+   * - F4
+     - ``benches/model/comparator.sp`` read the comparator's offset from an input that climbed
+       0.1 mV a cycle, so its figure could only fall on that grid: it printed 0.00544588 mV at
+       tt, ss_cold and ff_hot alike, a point of the grid rather than a measurement.
+     - low
+     - The deck halves a bracket of +-10 mV sixteen times, each trial a three-cycle run at a
+       steady input that moves the upper or lower bound by its last decision, and prints the
+       middle of the 0.3 uV bracket left. Both bounds are tried first, and a comparator that
+       decides alike at both gives no figure.
+     - The model bench's ``comparator_offset_mv`` on the drawn comparator's extraction, in the
+       clean-clone CI run: -1.502 mV at tt, -1.333 mV at ss_cold, -1.619 mV at ss_hot and
+       -1.669 mV at ff_hot. On the schematic at tt, outside CI, it read 0.0005 mV. Exists.
 
 Third review of the plan
 ------------------------
@@ -292,7 +304,8 @@ Extracted cells in the sign-off runs
 Each configuration hands its listed cells to the decks from their layouts and drops the decks'
 own includes of them. In the run folder that ``signoff run`` leaves, the file below holds each
 drawn cell under a header line naming its extraction, and the deck beside it (``run.sp``) holds
-only the schematic cells that the configuration does not list.
+only the levels above the leaf cells (integrator1, integrator2, dsm) and the leaf schematics that
+the configuration does not list. The files named were read in the clean-clone CI run on 28bf993.
 
 .. list-table::
    :header-rows: 1

@@ -38,52 +38,53 @@ function is (1 - z^-1)^2. Full scale is 0.4 V peak around vagnd = 0.9 V.
 
 ## Results
 
-Every figure below was printed by the clean-clone run of `.ci/run` on commit ef92563 (`signoff run
-signoff/dsm.toml` and `signoff run signoff/integrator1.toml`, both ending SIGNOFF PASS). In the whole-modulator and block
-benches, ota1, caps1 and sw1 are simulated from their extracted layouts (capacitance only, ota1
-and sw1 with their fingers merged), and every other block from its schematic with junction areas
-on every device and estimated wire loads between the blocks; dsm_ctrl runs in Icarus through
-d_cosim. signoff's own table labels these rows schematic. The model rows come from the
-real-number model with the parameters that its block decks measured on those netlists at the same
-corner. Only bench sources and loads are ideal. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
+Every figure below was printed by the clean-clone run of `.ci/run` on commit 28bf993 (`signoff
+run` on `dsm.toml`, `integrator1.toml`, `integrator2.toml` and `loop.toml`, all ending SIGNOFF
+PASS). In the whole-modulator and block benches all nine leaf cells are simulated from their
+extracted layouts (capacitance only, the MOS cells with their fingers merged), with the
+floorplan's wire loads between them; dsm_ctrl runs in Icarus through d_cosim. The model rows come
+from the real-number model with the parameters that its block decks measured on those netlists at
+the same corner. Only bench sources and loads are ideal. Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
 
 | Row or figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| sndr, SNDR at -6 dBFS, 2 kHz, 81,920 cycles with noise and ota1's flicker | >= 72 dB | 79.2 dB | 79.7 dB | 78.9 dB | 78.1 dB | model |
-| sndr_typical (stretch) | >= 80 dB at tt | 79.2 dB, missed | | | | model |
-| conversion and conversion_corners, SQDR at -6 dBFS, 2 kHz | >= 72 dB | 84.0 dB | 82.4 dB | 83.1 dB | 84.2 dB | tone |
-| the same record in the model, noise off | | 82.7 dB | 85.0 dB | 84.4 dB | 84.3 dB | model |
-| second harmonic at -6 dBFS, transistors and model | | -102.0, -91.4 dBc | -91.0, -98.3 dBc | -92.1, -92.3 dBc | -101.5, -92.4 dBc | tone, model |
-| DC tracking, worst of 0 and +-40 % | <= 1 % of span | 0.42 % | 0.30 % | 0.30 % | 0.58 % | dc |
-| model_agreement on the same DC means | <= 0.5 % of span | 0.019 % | 0.017 % | 0.014 % | 0.028 % | agreement |
-| offset, mean +-3 sigma of 30 samples at each corner | +-15 mV | -8.9 to 0.9 mV | -8.2 to 2.0 mV | -7.9 to 1.8 mV | -9.9 to -0.6 mV | offset |
-| settling after a full reference step | <= 0.1 % | 0.018 % | 0.011 % | 0.016 % | 0.018 % | settle |
-| e+ and e- (vrefp and vrefn steps) | | 0.018, 0.006 % | 0.011, 0.010 % | 0.016, 0.010 % | 0.018, 0.008 % | settle |
+| sndr, SNDR at -6 dBFS, 2 kHz, 81,920 cycles with noise and ota1's flicker | >= 72 dB | 79.0 dB | 79.7 dB | 78.9 dB | 78.0 dB | model |
+| sndr_typical (stretch) | >= 80 dB at tt | 79.0 dB, missed | | | | model |
+| conversion and conversion_corners, SQDR at -6 dBFS, 2 kHz | >= 72 dB | 83.8 dB | 82.9 dB | 82.8 dB | 84.4 dB | tone |
+| the same record in the model, noise off | | 82.6 dB | 86.5 dB | 81.0 dB | 82.8 dB | model |
+| second harmonic at -6 dBFS, transistors and model | | -99.0, -90.1 dBc | -89.4, -96.9 dBc | -90.8, -90.3 dBc | -99.1, -92.4 dBc | tone, model |
+| DC tracking, worst of 0 and +-40 % | <= 1 % of span | 0.41 % | 0.30 % | 0.30 % | 0.58 % | dc |
+| model_agreement on the same DC means | <= 0.5 % of span | 0.006 % | 0.006 % | 0.004 % | 0.011 % | agreement |
+| offset, mean +-3 sigma of 30 samples at each corner | +-15 mV | -9.1 to 1.4 mV | -8.5 to 2.6 mV | -8.2 to 2.3 mV | -10.1 to -0.2 mV | offset |
+| settling after a full reference step | <= 0.1 % | 0.017 % | 0.013 % | 0.019 % | 0.020 % | settle |
+| e+ and e- (vrefp and vrefn steps) | | 0.017, 0.007 % | 0.013, 0.009 % | 0.019, 0.008 % | 0.020, 0.005 % | settle |
 | OTA DC gain over +-0.3 V | >= 60 dB | 65.2 dB | 64.7 dB | 62.7 dB | 63.8 dB | ota_dc |
 | least saturation margin | | 134 mV | 108 mV | 63 mV | 141 mV | ota_dc |
-| ota1 phase margin | >= 60 deg | 69.5 | 75.9 | 73.4 | 61.3 | loop1 |
-| ota1 unity-gain frequency | | 35.3 MHz | 33.8 MHz | 30.2 MHz | 35.4 MHz | loop1 |
-| ota2 phase margin | >= 60 deg | 85.1 | 96.9 | 93.5 | 80.0 | loop2 |
-| latest change of bit after the clk edge, zero input | | 1.9 ns | 2.8 ns | 2.6 ns | 1.6 ns | dc |
-| supply current | <= 300 uA (tt) | 182.7 uA | | | | supply |
+| ota1 phase margin | >= 60 deg | 69.4 | 75.9 | 73.4 | 61.2 | loop1 |
+| ota1 unity-gain frequency | | 35.1 MHz | 33.3 MHz | 29.8 MHz | 35.3 MHz | loop1 |
+| ota2 phase margin | >= 60 deg | 83.5 | 95.2 | 91.8 | 78.0 | loop2 |
+| comparator threshold, for the model | | -1.50 mV | -1.33 mV | -1.62 mV | -1.67 mV | model |
+| latest change of bit after the clk edge, zero input | | 3.4 ns | 5.3 ns | 4.8 ns | 2.5 ns | dc |
+| supply current | <= 300 uA (tt) | 185.5 uA | | | | supply |
 
 The model's noise at the first integrator's input, from the same run (`model` bench, uV rms in the
 20 kHz band):
 
 | Part | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| white, 1/128 of the sampled noise a cycle | 13.0 | 11.5 | 13.0 | 15.1 |
+| white, 1/128 of the sampled noise a cycle | 12.5 | 11.0 | 12.5 | 14.5 |
 | ota1's flicker | 6.38 | 6.69 | 6.53 | 6.04 |
-| second harmonic of the noise-off record | 3.8 | 1.7 | 3.4 | 3.4 |
-| quantisation noise of the noise-off record | 9.7 | 7.7 | 7.8 | 7.9 |
-| root-sum-square, and the SNDR that it gives | 17.9, 78.0 dB | 15.5, 79.2 dB | 16.9, 78.5 dB | 18.4, 77.7 dB |
+| second harmonic of the noise-off record | 4.4 | 2.0 | 4.3 | 3.4 |
+| quantisation noise of the noise-off record | 9.5 | 6.4 | 11.9 | 9.6 |
+| root-sum-square, and the SNDR that it gives | 17.5, 78.1 dB | 14.5, 79.8 dB | 18.9, 77.5 dB | 18.7, 77.6 dB |
 | largest flicker sources (gate net in ota1, share of the flicker) | mirror 37 %, vbn 30 %, inp and inn 16 % each | mirror 40 %, vbn 29 %, inp and inn 15 % each | mirror 38 %, vbn 28 %, inp and inn 16 % each | mirror 32 %, vbn 31 %, inp and inn 17 % each |
 
 The flicker is ota1's top pair (gate net mirror), its stacked sinks (vbn) and its input quad (inp
 and inn). It reads above the 6 uV aimed at in three corners, which `signoff/pending` lists. The
-budget reads 0.4 to 1.2 dB under the model's own SNDR, because the 81,920-cycle record has no bin
-below about 94 Hz, where 22 % of the flicker power lies.
+budget reads 0.9, 1.4 and 0.4 dB under the model's own SNDR at tt, ss_hot and ff_hot, because the
+81,920-cycle record has no bin below about 94 Hz, where 22 % of the flicker power lies, and 0.1 dB
+over it at ss_cold.
 
 | Logic row | Limit | Result | Bench |
 |---|---|---|---|
@@ -99,18 +100,19 @@ with XSPICE devices at trtol = 1. At ngspice's default reltol the converter figu
 simulator's: the tone read 75.7 dB at tt and 52.0 dB at ff_hot. One 5,120-cycle record's SQDR is a
 draw from a spread of about 1.2 dB (84.8 dB mean for the ideal loop over the same record, from
 `benches/ideal_spread.py`), so the corners above differ by about that much, and so do model and
-transistors on the same record: the model's record over 30 nearby draws reads 82.9 +- 0.4,
-84.2 +- 0.5, 84.0 +- 0.6 and 84.8 +- 1.2 dB at the four corners (`make spread` on the parameters
-of the run above). At ss_cold the transistors read 1.8 dB under that spread, with a second
-harmonic 7 dB above the model's. ngspice's devices are silent in a transient, so SQDR holds
+transistors on the same record: the model's record over 30 nearby draws reads 82.7 +- 0.3,
+84.9 +- 1.5, 80.7 +- 0.6 and 83.8 +- 0.5 dB at the four corners (`make spread` on the parameters
+of the run above). The transistors' records lie inside that spread's range at ss_cold and
+ff_hot, 0.2 dB over its greatest draw at tt and 1.0 dB over it at ss_hot. ngspice's devices are silent in a transient, so SQDR holds
 quantisation noise and distortion only, and the SNDR row comes from the model with its
 .noise-based estimate of the sampled noise and of ota1's flicker. The datasheet
 (`doc/datasheet.rst`) gives the curves and how the noise was estimated, and the design notes give
 the convergence study and the model's comparison with the transistors.
 
-In the run above a tone record cost 0.58 to 0.60 s of CPU a clock cycle (50 to 52 minutes on one
-core, four records side by side with the offset samples) and `supply` 0.44 s, and CI took
-63 minutes (3,793 s) on 8 cores with the machine to itself, over the 30 minutes aimed at. The clock
+In the run above a tone record cost 0.59 to 0.62 s of CPU a clock cycle on the nine extracted
+cells (about 53 minutes on one core, four records side by side with the offset samples) and
+`supply` 0.52 s, and CI took 76 minutes (4,531 s) on 8 cores with the machine to itself, over the
+30 minutes aimed at. The clock
 generator sets most of the time steps. Its present form, with each phase and its complement from
 gates of their own and sized delays, took 14 % more CPU a cycle than the serial chain it replaced
 (316-cycle tone runs side by side at ss_cold), because its delays hold under the modulator's light
