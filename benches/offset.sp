@@ -1,5 +1,5 @@
 Whole modulator at zero input, input-referred offset
-* Supply ramp, four reset cycles, then the corrected mean of 100 cycles
+* Supply ramp, four reset cycles, then the corrected mean of 25 cycles
 
 .include benches/modulator.inc
 * The default reltol moved the corrected mean by up to 0.16 % of span.
@@ -10,9 +10,12 @@ ven en 0 {vdd}
 
 .save v(bit) v(xdut.y1) v(vrefp) v(vrefn) v(vagnd) v(vdd) v(rst)
 .control
+shell python3 $ROOT/benches/cpu_seconds.py load_s
 let tclk = 195.3125n
 let first = 16
-let cycles = 100
+* The corrected mean follows from the first integrator's equation over any window. On the 30
+* samples at tt, 25 cycles read within 0.042 mV of 100 cycles. The stop time follows the window.
+let cycles = 25
 let a1 = 0.25
 let tstop = (first + cycles)*tclk + 100n
 tran $&tclk $&tstop uic
@@ -54,5 +57,6 @@ meas tran y1end find v(xdut.y1) at=$&tb
 let offset = 1000*(total/cycles + (y1end - y1start)/(a1*cycles))
 echo "ones = $&ones"
 echo "offset_mv = $&offset"
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -306,7 +306,8 @@ proc model::measure {path} {
     }
 
     set comparator [run_deck comparator benches/model/comparator.sp]
-    need $comparator {comparator_offset_mv} comparator
+    need $comparator {comparator_offset_mv comparator_after_one_mv comparator_after_zero_mv
+        comparator_hysteresis_uv} comparator
 
     set noise [run_deck noise benches/model/noise.sp]
     need $noise {noise1_uv_rms noise2_uv_rms inband1_uv_rms} noise
@@ -365,6 +366,9 @@ proc model::measure {path} {
     lappend parameters comparator_offset_mv [value $comparator comparator_offset_mv]
     lappend parameters noise1_uv_rms [value $noise noise1_uv_rms] noise2_uv_rms [value $noise noise2_uv_rms]
     dict set printed comparator_offset_mv [value $comparator comparator_offset_mv]
+    dict set printed comparator_after_one_mv [value $comparator comparator_after_one_mv]
+    dict set printed comparator_after_zero_mv [value $comparator comparator_after_zero_mv]
+    dict set printed comparator_hysteresis_uv [value $comparator comparator_hysteresis_uv]
     dict set printed noise_uv_rms [value $noise noise1_uv_rms]
     dict set printed noise2_uv_rms [value $noise noise2_uv_rms]
 
