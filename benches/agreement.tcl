@@ -1,5 +1,6 @@
 # agreement: the model against the transistors on the dc bench's corrected 100-cycle means
 source [file join [file dirname [info script]] model parameters.tcl]
+source [file join [file dirname [info script]] cpu.tcl]
 
 set dir [model::work_dir]
 set parameters [file join $dir parameters.txt]
@@ -31,3 +32,4 @@ foreach input $inputs transistor $estimates label {zero plus minus} {
     }
 }
 model::print error_pct $worst
+model::print cpu_s [format %.2f [cpu_seconds]]

@@ -12,24 +12,23 @@ if {[catch {open $logfile} channel]} {
 set text [read $channel]
 close $channel
 
-# the deck echoes its cycle count; ngspice's rusage gives the analysis time
-if {![regexp -line {^cycles_run = ([0-9.eE+-]+)\s*$} $text -> cycles]} {
-    puts stderr "cpu_per_cycle: no cycles_run line in $logfile"
-    exit 2
+# The deck echoes its cycle count, and benches/cpu_seconds.py the run's CPU before the first
+# analysis and at the end. ngspice's own rusage times are elapsed, not CPU.
+foreach name {cycles_run load_s cpu_s} {
+    if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]} {
+        puts stderr "cpu_per_cycle: no $name line in $logfile"
+        exit 2
+    }
+    if {![string is double -strict $value]} {
+        puts stderr "cpu_per_cycle: unreadable $name '$value' in $logfile"
+        exit 2
+    }
+    set $name $value
 }
-if {![regexp -line {^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$} $text -> seconds]} {
-    puts stderr "cpu_per_cycle: no analysis time in $logfile"
-    exit 2
-}
-if {![string is double -strict $cycles] || ![string is double -strict $seconds]} {
-    puts stderr "cpu_per_cycle: unreadable cycle count $cycles or time $seconds"
-    exit 2
-}
-if {$cycles <= 0 || $seconds < 0} {
-    puts stderr "cpu_per_cycle: cycle count $cycles, time $seconds"
+if {$cycles_run <= 0 || $load_s < 0 || $cpu_s < $load_s} {
+    puts stderr "cpu_per_cycle: cycle count $cycles_run, load $load_s s, CPU $cpu_s s"
     exit 2
 }
 
 # ngspice can print a whole number of seconds, and Tcl divides two integers as integers
-puts "cpu_s = $seconds"
-puts [format "cpu_s_per_cycle = %.4g" [expr {double($seconds) / $cycles}]]
+puts [format "cpu_s_per_cycle = %.4g" [expr {(double($cpu_s) - $load_s) / $cycles_run}]]

@@ -11,6 +11,8 @@ Whole modulator at DC inputs of zero and +-40 % of full scale
 .include benches/modulator.inc
 * The default reltol moved the corrected mean by up to 0.16 % of span.
 * xtrtol keeps trtol, which ngspice otherwise cuts to 1 in a deck with XSPICE devices.
+* chgtol stays at its default: in the charge-tolerance comparison 1e-13 moved the corrected means
+* at ff_hot by up to 0.027 % of span against the reltol = 1e-5 run.
 .options reltol=1e-4 trtol=7 xtrtol=7 klu
 
 * inputs of 0, +0.16 and -0.16 V in turn, a segment of 120 cycles each
@@ -23,6 +25,7 @@ ven en 0 pulse({vdd} 0 {0.25*tclk} 0.5n 0.5n {6*tclk-0.5n} {segment_length})
 
 .save v(bit) v(xdut.y1) v(vrefp) v(vrefn) v(vagnd) v(vdd) v(rst)
 .control
+shell python3 $ROOT/benches/cpu_seconds.py load_s
 let tclk = 195.3125n
 let period = 120
 let first = 16
@@ -97,5 +100,6 @@ foreach u 0 0.16 -0.16
   let segment = segment + 1
 end
 echo "worst_error_pct = $&worst"
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

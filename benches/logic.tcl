@@ -1,5 +1,7 @@
 # dsm_ctrl benches in Icarus: the self-checking bench with the model, then the reset test
 
+source [file join [file dirname [info script]] cpu.tcl]
+
 proc fail {message} {
     puts stderr "logic: $message"
     exit 1
@@ -71,3 +73,4 @@ foreach {top figure sources plusargs} $runs {
 foreach {figure value} $figures {
     puts "$figure = $value"
 }
+puts [format "cpu_s = %.2f" [cpu_seconds]]

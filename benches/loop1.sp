@@ -49,6 +49,7 @@ lload loadservo loadinp 1e9
 cload loadinp vcmi 1e3
 
 .control
+shell python3 $ROOT/benches/cpu_seconds.py load_s
 ac dec 40 10 2g
 let loop = -v(vg)/v(inn)
 let loopmag = mag(loop)
@@ -63,5 +64,6 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 * curve for the datasheet
 wrdata loop1.txt loopmag loopphase
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -51,6 +51,7 @@ lload loadservo loadinp 1e9
 cload loadinp vcmi 1e3
 
 .control
+shell python3 $ROOT/benches/cpu_seconds.py load_s
 ac dec 40 10 2g
 let loop = -v(vg)/v(inn)
 let loopmag = mag(loop)
@@ -63,5 +64,6 @@ let ugf_mhz = unity/1e6
 echo "gain_db = $&lowgain"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

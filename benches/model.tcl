@@ -1,5 +1,6 @@
 # model: the real-number model with this corner's block parameters
 source [file join [file dirname [info script]] model parameters.tcl]
+source [file join [file dirname [info script]] cpu.tcl]
 
 set dir [model::work_dir]
 set parameters [file join $dir parameters.txt]
@@ -50,3 +51,4 @@ dict for {name value} $figures {
 dict for {name value} $budget {
     model::print $name $value
 }
+model::print cpu_s [format %.2f [cpu_seconds]]

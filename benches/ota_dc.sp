@@ -81,6 +81,7 @@ xr2mcaspa xota2.mirror vbpc xota2.upa vdd2 prep w=16 l=1
 xr2mcaspb out2 vbpc xota2.upb vdd2 prep w=16 l=1
 
 .control
+shell python3 $ROOT/benches/cpu_seconds.py load_s
 set gmin1 = 1000
 set gmin2 = 1000
 set mmin = 10
@@ -141,5 +142,6 @@ echo "gain_ota2_db = $gmin2"
 echo "idd_ota1_ua = $&idd1"
 echo "idd_ota2_ua = $&idd2"
 echo "idd_bias_ua = $&iddb"
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -63,6 +63,7 @@ rrst rst_src rst 50
 
 .save v(y1) v(xint1.vg) v(vcmi)
 .control
+shell python3 $ROOT/benches/cpu_seconds.py load_s
 let tclk = 195.3125n
 let tstop = 49*tclk
 let worst = 0
@@ -124,5 +125,6 @@ echo "error_pct = $&worst"
 echo "vg_kick_mv = $&kick_mv"
 echo "y1_max_v = $&ymax"
 echo "y1_min_v = $&ymin"
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

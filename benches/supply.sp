@@ -4,6 +4,7 @@ Whole modulator supply current while converting
 .include benches/modulator.inc
 * The default reltol moved the corrected mean by up to 0.16 % of span.
 * xtrtol keeps trtol, which ngspice otherwise cuts to 1 in a deck with XSPICE devices.
+* chgtol stays at its default, as in the other whole-modulator decks (charge-tolerance comparison).
 .options reltol=1e-4 trtol=7 xtrtol=7 klu
 vsig vin_src vagnd_src dc 0
 ven en 0 {vdd}
@@ -11,6 +12,7 @@ ven en 0 {vdd}
 .save i(vdd) v(rst)
 .csparam half_vdd = {vdd/2}
 .control
+shell python3 $ROOT/benches/cpu_seconds.py load_s
 let tclk = 195.3125n
 let tstop = 40*tclk
 tran $&tclk $&tstop uic
@@ -26,6 +28,6 @@ let idd_ua = -1e6*idd
 echo "idd_ua = $&idd_ua"
 let cycles_run = 40
 echo "cycles_run = $&cycles_run"
-rusage time
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -30,18 +30,17 @@ def figures(text):
 def test_whole_seconds_divide_as_reals(tmp_path):
     result = run("whole_seconds.log", tmp_path)
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert values["cpu_s"] == 2327
-    assert values["cpu_s_per_cycle"] == pytest.approx(2327 / 5136, rel=1e-3)
+    assert figures(result.stdout)["cpu_s_per_cycle"] == pytest.approx((2327 - 2) / 5136, rel=1e-3)
 
 
 def test_fractional_seconds(tmp_path):
     result = run("fractional_seconds.log", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["cpu_s_per_cycle"] == pytest.approx(19.047 / 56, rel=1e-3)
+    assert figures(result.stdout)["cpu_s_per_cycle"] == pytest.approx((19.047 - 1.25) / 56, rel=1e-3)
 
 
-@pytest.mark.parametrize("case", ["no_cycles.log", "no_time.log", "garbled_time.log", "zero_cycles.log"])
+@pytest.mark.parametrize("case", ["no_cycles.log", "no_cpu.log", "no_load.log", "garbled_time.log",
+                                  "zero_cycles.log", "load_over_cpu.log"])
 def test_unreadable_log_fails(case, tmp_path):
     result = run(case, tmp_path)
     assert result.returncode != 0
