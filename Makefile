@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator design convergence layout merged cosim logic sweep spread plots test pytest signoff pending clean
+.PHONY: all modulator design convergence layout merged cosim logic dec sweep spread plots test pytest signoff pending clean
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -66,6 +66,12 @@ build/cosim/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
 logic:
 	$(SIGNOFF) sim signoff/dsm.toml logic --corner tt
 	$(SIGNOFF) sim signoff/dsm.toml flow --corner tt
+
+# Decimation filter dsm_dec: its bench, flow and planted fault. Its configuration waits outside
+# signoff/, and so outside CI, until CI's run table is within its CPU budget.
+dec:
+	$(SIGNOFF) run benches/dec/dec.toml
+	$(PYTHON) doc/plots_dec.py build/signoff/dec/spec/dec/tt
 
 # model: SNDR against level, longest runs against DC level
 sweep:

@@ -1,0 +1,109 @@
+# dsm_dec benches in Icarus: the model, dsm_ctrl and dsm_dec judged against the integer reference,
+# then the reset test
+
+source [file join [file dirname [info script]] cpu.tcl]
+
+proc fail {message} {
+    puts stderr "dec: $message"
+    exit 1
+}
+
+foreach tool {iverilog vvp python3} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on the PATH"
+    }
+}
+
+set root [pwd]
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set out [file normalize $env(SIGNOFF_DIR)]
+} else {
+    set out [file join $root build dec]
+}
+file mkdir $out
+
+set rtl [list [file join $root rtl dsm_dec_coefficients.sv] [file join $root rtl dsm_dec.sv]]
+set benches [file join $root benches dec]
+set trace [file join $out trace.txt]
+set records [file join $out records.txt]
+
+# Icarus runs: top, the figure that it prints, sources, plusargs
+# The model runs with its parameters at tt from a fixed seed.
+set parameters [file join $root tests cases model_tt_parameters.txt]
+set runs [list \
+    dsm_dec_tb tb_failures \
+        [list [file join $benches dsm_dec_tb.sv] [file join $root model dsm_model.sv] \
+            [file join $root rtl dsm_ctrl.sv] {*}$rtl] \
+        [list +params=$parameters +seed=1 +trace=$trace +records=$records] \
+    dsm_dec_reset_tb unknown_outputs [list [file join $benches dsm_dec_reset_tb.sv] {*}$rtl] {}]
+
+set figures [dict create]
+foreach {top figure sources plusargs} $runs {
+    foreach source [list {*}$sources $parameters] {
+        if {![file readable $source]} {
+            fail "cannot read $source"
+        }
+    }
+
+    set image [file join $out $top.vvp]
+    file delete $image
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s $top -o $image {*}$sources 2>@1} text]} {
+        puts $text
+        fail "$top does not compile"
+    }
+    if {$text ne ""} {
+        puts $text
+    }
+
+    set log [file join $out $top.log]
+    set status [catch {exec vvp -n $image {*}$plusargs >$log 2>@1} message]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp "^$figure = (\[0-9\]+)\$" $line -> value]} {
+            lappend found $value
+        } else {
+            puts $line
+        }
+    }
+    if {$status} {
+        fail "$top did not finish: $message"
+    }
+    if {[llength $found] != 1} {
+        fail "$top printed [llength $found] lines of $figure"
+    }
+    dict set figures $figure [lindex $found 0]
+}
+
+# words against the reference, spectra, steps and the response
+set check [list python3 [file join $benches check.py] --trace $trace --records $records --plots $out]
+if {[catch {exec env OPENBLAS_NUM_THREADS=1 {*}$check 2>@1} text]} {
+    puts $text
+    fail "check.py failed"
+}
+set measured [dict create]
+foreach line [split [string trimright $text \n] \n] {
+    if {[regexp {^([a-z0-9_]+) = ([-0-9.eE+]+)$} $line -> name value]} {
+        if {[dict exists $measured $name]} {
+            fail "check.py printed $name twice"
+        }
+        dict set measured $name $value
+    } else {
+        puts $line
+    }
+}
+foreach name {check_failures sndr_loss_db ripple_db alias_db tone_65k_dbfs tone_305k_dbfs group_delay_us
+              rounding_margin_db} {
+    if {![dict exists $measured $name]} {
+        fail "check.py printed no $name"
+    }
+}
+
+puts "failures = [expr {[dict get $figures tb_failures] + [dict get $measured check_failures]}]"
+puts "unknown_outputs = [dict get $figures unknown_outputs]"
+dict for {name value} $measured {
+    puts "$name = $value"
+}
+puts [format "cpu_s = %.2f" [cpu_seconds]]
