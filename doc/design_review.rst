@@ -298,6 +298,81 @@ A third reading of the plan, after the second landing, added the cases below.
        5,120 cycles.
      - The CI run's time, and ``tone`` prints its CPU a cycle. Both exist.
 
+Review of the plan beyond the specification
+-------------------------------------------
+
+A reading of the plan's last part (CI budget, decimation filter, drawn core, modes) added the cases
+below. H3 (the drawn core) and H4 (standby) come with parts that are not built yet, and
+``signoff/pending`` lists them under ``core`` and ``modes``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - The PCM word mapped a bit density of 1 to 2^19 - 1 with no headroom and no saturation. A
+       half-band that reaches 80 dB has negative taps and overshoots a step by about 6 %, so a
+       step from -0.5 to 1.05 of full scale would peak near 1.09 and wrap to about -0.91, a
+       full-scale click. run also fell with every overload reset, so under a lasting overload
+       the word phase restarted every 70 cycles.
+     - high
+     - Every accumulator of dsm_dec is sized for full scale times its stage's sum of abs(h), and
+       the word is rounded once and saturated at +-(2^19 - 1). run follows rst_n and en only, so
+       overload resets keep the word phase, and pcm_ovl marks the words during which ovl fired.
+     - The ``dec`` bench steps the model's input from -0.5 to 1.05 of full scale for 1 ms and
+       back, and counts a word of the opposite sign to the saturated level and any pcm_valid
+       that is not exactly 64 cycles after the one before as failures. Exists, in ``make dec``,
+       which CI does not run yet (``dec`` in ``signoff/pending``).
+   * - H2
+     - The CI budget did not close. Four tone records of 5,136 cycles at 0.6 s a cycle are 205
+       CPU minutes, the offset row's 120 runs of 116 cycles about 140 more, the model bench and
+       the sndr fault that reruns it about 120, and agreement, dc, the small benches and the flow
+       about 80, so CI needs well over 500 CPU minutes.
+     - high
+     - CI prints a CPU table of every run. A charge tolerance is adopted only through a
+       convergence comparison against the reltol = 1e-5 reference, the offset row's window
+       shortens once its 30 samples agree with 100 cycles within 0.15 mV, the model bench's
+       comparator deck holds its 20 ps step only around the decisions, and a new row is
+       admitted only while the table's total stays within the budget.
+     - CI's run table (``benches/run_table.tcl``), in the README from the clean-clone run. The
+       charge-tolerance comparison (``benches/convergence.tcl`` with ``benches/decisions.sp``) at
+       tt and ff_hot, and the offset samples at both windows, in the design notes. All exist.
+       The budget is still missed, and ``ci_time`` in ``signoff/pending`` gives the figures.
+   * - H5
+     - A sinc^3 stage decimating by 16 attenuates 300 kHz by 70.6 dB and 340 kHz by 73.8 dB,
+       and both lie within 20 kHz of 320 kHz, so the decimation by 16 itself folds them into
+       the band, where no later stage can remove them. The bench's tone at 65 kHz tested only
+       the last stage's stopband.
+     - medium
+     - dsm_dec is a sinc^4 stage decimating by 16 and one 33-tap FIR decimating by 4 that also
+       corrects the sinc stage's droop.
+     - The ``dec`` bench computes the integer coefficients' response over every band that folds
+       into 0 to 20 kHz up to 2.56 MHz (row ``dec_alias``, at least 80 dB), and puts -6 dBFS
+       tones at 65 kHz and 305 kHz into the model's input, each to read at least 86 dB under
+       full scale in the PCM. Exists, in ``make dec``.
+   * - H3
+     - The drawn core would have timed out the tone and failed LVS: signoff's extraction of the
+       core is flat with a device a finger, and the levels above the leaf cells hold ideal wire
+       loads that the layout does not have.
+     - high
+     - The core's simulation netlist is its extraction with fingers merged, and the levels above
+       the leaf cells hold only instances.
+     - LVS of the core, and settle and supply at ss_hot on both netlists. Not built yet
+       (``core``).
+   * - H4
+     - A pd input that dsm_ctrl samples on the falling clk edge is lost when the clock stops with
+       pd, and after standby the loop resumed with no reset while vbn was still charging.
+     - medium
+     - pd clears dsm_ctrl at once, its release is synchronised, and the wake-up count is set by
+       a wake-up bench that measures the bias lines and ota1's currents directly.
+     - Logic bench with clk stopped in both states of pd, and a wake-up bench at every corner.
+       Not built yet (``modes``).
+
 Extracted cells in the sign-off runs
 ------------------------------------
 
