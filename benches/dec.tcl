@@ -2,6 +2,7 @@
 # then the reset test
 
 source [file join [file dirname [info script]] cpu.tcl]
+source [file join [file dirname [info script]] icarus.tcl]
 
 proc fail {message} {
     puts stderr "dec: $message"
@@ -30,6 +31,9 @@ set records [file join $out records.txt]
 # Icarus runs: top, the figure that it prints, sources, plusargs
 # The model runs with its parameters at tt from a fixed seed.
 set parameters [file join $root tests cases model_tt_parameters.txt]
+if {![file readable $parameters]} {
+    fail "cannot read $parameters"
+}
 set runs [list \
     dsm_dec_tb tb_failures \
         [list [file join $benches dsm_dec_tb.sv] [file join $root model dsm_model.sv] \
@@ -39,42 +43,7 @@ set runs [list \
 
 set figures [dict create]
 foreach {top figure sources plusargs} $runs {
-    foreach source [list {*}$sources $parameters] {
-        if {![file readable $source]} {
-            fail "cannot read $source"
-        }
-    }
-
-    set image [file join $out $top.vvp]
-    file delete $image
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s $top -o $image {*}$sources 2>@1} text]} {
-        puts $text
-        fail "$top does not compile"
-    }
-    if {$text ne ""} {
-        puts $text
-    }
-
-    set log [file join $out $top.log]
-    set status [catch {exec vvp -n $image {*}$plusargs >$log 2>@1} message]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set found {}
-    foreach line [split [string trimright $text \n] \n] {
-        if {[regexp "^$figure = (\[0-9\]+)\$" $line -> value]} {
-            lappend found $value
-        } else {
-            puts $line
-        }
-    }
-    if {$status} {
-        fail "$top did not finish: $message"
-    }
-    if {[llength $found] != 1} {
-        fail "$top printed [llength $found] lines of $figure"
-    }
-    dict set figures $figure [lindex $found 0]
+    dict set figures $figure [icarus_run $out $top $figure $sources $plusargs]
 }
 
 # words against the reference, spectra, steps and the response

@@ -1,6 +1,7 @@
 # dsm_ctrl benches in Icarus: the self-checking bench with the model, then the reset test
 
 source [file join [file dirname [info script]] cpu.tcl]
+source [file join [file dirname [info script]] icarus.tcl]
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -32,42 +33,7 @@ set runs [list \
 
 set figures {}
 foreach {top figure sources plusargs} $runs {
-    foreach source $sources {
-        if {![file readable $source]} {
-            fail "cannot read $source"
-        }
-    }
-
-    set image [file join $out $top.vvp]
-    file delete $image
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s $top -o $image {*}$sources 2>@1} text]} {
-        puts $text
-        fail "$top does not compile"
-    }
-    if {$text ne ""} {
-        puts $text
-    }
-
-    set log [file join $out $top.log]
-    set status [catch {exec vvp -n $image {*}$plusargs >$log 2>@1} message]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set found {}
-    foreach line [split [string trimright $text \n] \n] {
-        if {[regexp "^$figure = (\[0-9\]+)\$" $line -> value]} {
-            lappend found $value
-        } else {
-            puts $line
-        }
-    }
-    if {$status} {
-        fail "$top did not finish: $message"
-    }
-    if {[llength $found] != 1} {
-        fail "$top printed [llength $found] lines of $figure"
-    }
-    lappend figures $figure [lindex $found 0]
+    lappend figures $figure [icarus_run $out $top $figure $sources $plusargs]
 }
 
 foreach {figure value} $figures {
