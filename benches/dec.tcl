@@ -9,19 +9,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach tool {iverilog vvp python3} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on the PATH"
-    }
-}
-
 set root [pwd]
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set out [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set out [file join $root build dec]
-}
-file mkdir $out
+set out [bench_folder dec {iverilog vvp python3}]
 
 set rtl [list [file join $root rtl dsm_dec_coefficients.sv] [file join $root rtl dsm_dec.sv]]
 set benches [file join $root benches dec]

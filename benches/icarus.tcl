@@ -1,6 +1,7 @@
-# One Icarus run of a self-checking testbench: compile top from sources into out, run it with
-# plusargs, echo its log and return the single value that it prints as "figure = N".
-# The caller defines fail.
+# Icarus runs of the logic benches
+
+# One run of a self-checking testbench: compile top from sources into out, run it with plusargs,
+# echo its log and return the single value that it prints as "figure = N". The caller defines fail.
 proc icarus_run {out top figure sources plusargs} {
     foreach source $sources {
         if {![file readable $source]} {
@@ -38,4 +39,21 @@ proc icarus_run {out top figure sources plusargs} {
         fail "$top printed [llength $found] lines of $figure"
     }
     return [lindex $found 0]
+}
+
+# Run folder of a bench: signoff's, or build/NAME outside signoff, once the tools are found
+proc bench_folder {name tools} {
+    global env
+    foreach tool $tools {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on the PATH"
+        }
+    }
+    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        set out [file normalize $env(SIGNOFF_DIR)]
+    } else {
+        set out [file join [pwd] build $name]
+    }
+    file mkdir $out
+    return $out
 }

@@ -8,19 +8,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach tool {iverilog vvp} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on the PATH"
-    }
-}
-
 set root [pwd]
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set out [file normalize $env(SIGNOFF_DIR)]
-} else {
-    set out [file join $root build logic]
-}
-file mkdir $out
+set out [bench_folder logic {iverilog vvp}]
 
 set rtl [file join $root rtl dsm_ctrl.sv]
 set model [file join $root model dsm_model.sv]

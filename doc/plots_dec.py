@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "dec"))
 import decimation  # noqa: E402
+from plots import save  # noqa: E402
 
 SIZE = (6.4, 3.6)
 
@@ -24,14 +25,6 @@ def read_columns(path, count):
     if table.shape[0] < 2 or table.shape[1] != count:
         raise SystemExit(f"plots_dec: {path} holds {table.shape[1]} columns of {table.shape[0]} rows, expected {count}")
     return table.T
-
-
-def save(figure, folder, name):
-    path = os.path.join(folder, name)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    print(f"wrote {path}")
 
 
 def response(path, folder):
