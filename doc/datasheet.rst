@@ -503,6 +503,43 @@ and 0 C. rst_n and en are not synchronised inside the block, so their release
 may land a cycle early or late, which moves the start of conversion by one cycle and nothing
 else.
 
+Decimation filter
+-----------------
+
+dsm_dec turns bit_out of dsm_ctrl into 20-bit two's-complement PCM at 80 kS/s, one word every 64
+clock cycles. A sinc^4 stage decimates by 16 and one 33-tap FIR, whose taps share one multiplier,
+decimates by 4 and corrects the sinc stage's droop. A bit density of 0.5 + m/2 gives the word
+m (2^19 - 1), and the word saturates at +-(2^19 - 1) instead of wrapping. ``doc/dsm_dec.rst``
+describes it in full. Its configuration is run by ``make dec`` and is not yet part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``make dec`` run on commit 0726d8f)
+     - Value
+   * - passband ripple, 0 to 20 kHz
+     - 0.0145 dB
+   * - least attenuation of any band that folds into 0 to 20 kHz
+     - 90.97 dB (60 kHz)
+   * - group delay
+     - 56.85 us (291 clock cycles)
+   * - SNDR in 20 kHz, bitstream and PCM, -6 dBFS 2 kHz tone from the model at tt
+     - 79.045 dB, 79.052 dB
+   * - -6 dBFS tones at 65 kHz and 305 kHz, level at 15 kHz in the PCM
+     - -95.3 dBFS, -103.5 dBFS
+   * - rounding noise under the modulator's in-band noise
+     - 40.9 dB
+   * - die and cell area on sky130_fd_sc_hd
+     - 79,245 um2, 38,630 um2
+   * - power at typical, 5.12 MHz, bit_in toggling in half the cycles
+     - 315 uW
+   * - worst slack at the slow and fast corners, 5 % derate
+     - 0.478 ns, 0.106 ns (hold)
+
+.. image:: dsm_dec_response.png
+
+.. image:: dsm_dec_spectrum.png
+
 Limitations
 -----------
 

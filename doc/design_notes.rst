@@ -301,8 +301,103 @@ Time steps set by the clock generator
    of ``make convergence`` has not been run with it, and it would move every whole-modulator
    figure that the README and the datasheet quote.
 
+Charge tolerance, not adopted
+   ngspice's ``chgtol`` (default 1e-14 C) is the charge below which the truncation-error test
+   stops scaling its tolerance with a device's charge, so raising it lengthens the steps at the
+   clock edges, where a whole-modulator run spends most of its time. A value is adopted only if
+   every whole-modulator figure stays within 1 % of its limit of the reltol = 1e-5 reference at tt
+   and ff_hot (dc 0.01 % of span, offset 0.15 mV, supply 3 uA), the tone lies inside the ideal
+   loop's spread (82.05 to 88.80 dB over 200 draws of ``benches/ideal_spread.py``), and no
+   decision in 1,000 cycles at ff_hot is wrong by more than 3 mV of y2. ``benches/convergence.tcl
+   -chgtol VALUE`` runs the comparison (dc and supply nominal and with two mismatch samples, offset
+   with two samples, the tone nominal, ``benches/decisions.sp`` at ff_hot). The largest difference
+   from the reference:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Decks as they stand
+        - chgtol 1e-13
+        - chgtol 1e-12
+      * - dc, % of span
+        - tt, ff_hot
+        - +0.0040, +0.0045
+        - +0.0045, +0.0269 (fails)
+        - +0.0502, -0.0396 (fails)
+      * - offset, mV
+        - tt, ff_hot
+        - -0.017, -0.020
+        - -0.007, -0.135
+        - -0.602, -0.373 (fails)
+      * - supply, uA
+        - tt, ff_hot
+        - +0.024, +0.046
+        - +0.065, +0.522
+        - +0.534, +0.803
+      * - tone SQDR, HD2
+        - tt
+        - not run
+        - 84.33 dB, -97.6 dBc
+        - 76.88 dB, -88.5 dBc (fails)
+      * - tone SQDR, HD2
+        - ff_hot
+        - not run
+        - 85.06 dB, -107.5 dBc
+        - 72.39 dB, -74.0 dBc (fails)
+      * - wrong decisions, largest abs(y2 - vagnd)
+        - ff_hot
+        - 20, 7.53 mV (fails)
+        - 16, 5.61 mV (fails)
+        - 9, 4.85 mV (fails)
+      * - CPU a cycle: tone, decisions
+        - tt, ff_hot
+        - 0.625 s (decisions)
+        - 0.370, 0.378 s
+        - 0.157, 0.161 s
+
+   1e-12 puts the tone records 6.5 and 10.1 standard deviations under the ideal loop's mean, and
+   1e-13 moves dc at ff_hot by up to 0.027 % of span in seven of its nine readings, so neither is
+   adopted and the decks keep the default. 1e-11 was not run. The decision check fails at every
+   setting, the decks' own included, so it does not tell the candidates apart (the comparator's
+   note below). Three slips cost runs on the way. ``let high = level > half_vdd`` writes ``level``
+   into a file named ``half_vdd``, because ngspice reads ``>`` as a redirection outside ``if``, so
+   the decision deck compares with ``gt``. The offset window changed between the reference and
+   the first candidate, so the reference was rerun at 25 cycles, and the comparison now refuses
+   decks that differ in anything but their options. ``--samples 2`` also ran mismatch samples of
+   the tone, whose row has no corner list, so the tone runs with ``--samples 0``.
+
+ngspice's own times are elapsed
+   ``rusage`` prints its "Total analysis time" from the wall clock in this OpenMP build: a deck
+   sharing its core with another process read 8.08 s where it used 4.04 s of CPU. The CPU a cycle
+   that the tone printed before came from that count, and so did the figures of the note above on
+   the default reltol. Every deck now calls ``benches/cpu_seconds.py`` through ``shell`` at the
+   start and the end of its control section. The script prints the CPU of the ngspice process
+   that called it from /proc, first as ``load_s`` and then as ``cpu_s``. A command bench prints
+   its own and its children's CPU from /proc through ``benches/cpu.tcl``. ngspice substitutes
+   ``$NAME`` in a ``shell`` line and strips the spaces around ``=``, so the script does the work
+   and the deck only names it through signoff's ``$ROOT``.
+
 Benches
 -------
+
+Offset over 25 cycles
+   The corrected mean follows from the first integrator's equation over any window, so ``offset``
+   now averages 25 cycles after its 16 start-up cycles. The 30 fixed-seed samples at tt were run at
+   100 and at 25 cycles (mV, the difference in brackets): -2.922, -2.938 (-0.017); -4.456, -4.416
+   (+0.040); -1.192, -1.216 (-0.025); -7.882, -7.840 (+0.042); -1.119, -1.086 (+0.032); -0.831,
+   -0.844 (-0.013); -3.732, -3.694 (+0.039); -4.196, -4.209 (-0.013); -4.876, -4.888 (-0.012);
+   -5.489, -5.504 (-0.015); -2.690, -2.651 (+0.039); -2.679, -2.695 (-0.016); -5.501, -5.465
+   (+0.036); -5.308, -5.324 (-0.015); -4.737, -4.750 (-0.014); -4.257, -4.220 (+0.037); -4.618,
+   -4.583 (+0.035); -3.189, -3.201 (-0.012); -1.585, -1.553 (+0.031); -1.401, -1.371 (+0.030);
+   -2.269, -2.233 (+0.036); -4.503, -4.465 (+0.038); -4.126, -4.137 (-0.011); -4.623, -4.637
+   (-0.014); -7.291, -7.249 (+0.042); -3.109, -3.125 (-0.016); -2.833, -2.858 (-0.025); -4.962,
+   -4.921 (+0.041); -3.947, -3.958 (-0.011); -5.978, -5.944 (+0.034). Every sample agrees within
+   0.042 mV against the 0.15 mV allowed, and mean +-3 sigma reads -9.116 to 1.363 mV at 100 cycles
+   and -9.086 to 1.355 mV at 25. A sample costs 20.9 s of CPU instead of 67.2 s. With chgtol =
+   1e-12 added, the same 25-cycle samples moved by up to 0.91 mV, all but three the same way, so a
+   charge error and not the window.
 
 Supply ramp discharging the references
    The first whole-modulator decks ramped vdd from an operating point at vdd = 0. With vrefp at
@@ -326,6 +421,34 @@ Control logic in the benches
 
 Model
 -----
+
+Comparator deck at 20 ps everywhere
+   The model's comparator deck halved its bracket in 18 three-cycle runs with the step held at
+   20 ps throughout, 250 s of the bench's 433 s at tt. Only the latch's regeneration needs short
+   steps, so the deck now places breakpoints 18 ps apart from 1.5 to 6.5 ns after each clock edge
+   that decides, with a 0.5 ns maximum step and reltol = 1e-4 elsewhere. ngspice merges
+   breakpoints closer than 1e-10 of the maximum step in a deck with XSPICE devices, so with a
+   large maximum step the bursts did nothing. Breakpoints 36 ps apart read the offset at ff_hot
+   0.9 uV off, and a finer run at reltol = 1e-5 read the same offsets as the deck. The offset trial
+   keeps its old start, because a shorter form read the threshold after a forced 0, 11 uV off at
+   ss_hot, which moved ``sndr`` there by 0.07 dB. In the same runs the deck now forces a 1 and a 0
+   with the input 0.3 V away and tries the threshold after each, and prints the hysteresis: 54.0,
+   53.1, 95.5 and -15.9 uV at tt, ss_cold, ss_hot and ff_hot. At tt and ss_cold the bench printed
+   its 65 figures unchanged, ``sndr`` 78.983 and 79.693 dB, in 271 and 279 s of CPU instead of 433
+   and 444 s. ``agreement`` at tt went from 627 to 439 s with the same figures.
+
+Comparator's decisions inside the modulator
+   ``benches/decisions.sp`` converts the tone's input for 1,000 cycles at ff_hot and compares each
+   bit with the sign of y2 - vagnd at the instant p1, which switches the comparator's tail on,
+   crosses half the supply. At the tone deck's settings 20 bits disagree, every one with y2 below
+   vagnd, down to -7.53 mV. In the same cycles y2 reads -4.97 mV 1 ns before that instant and
+   -4.42 mV 60 ns after it, so y2 jumps by up to 3.5 mV as p1 rises, and the comparator inside the
+   modulator decides high down to about -4.5 mV, where the comparator deck reads its threshold at
+   -1.67 mV with its bench's own source impedance. The earlier settings study found no wrong
+   decision beyond 3.1 mV because it read y2 60 ns into phase 1. The kickback at p1 and the
+   threshold's memory of the previous input (the comparator's tail node floats in phase 2 and keeps
+   a level set by the last input, 0.669 V after a cycle 0.3 V above vagnd and 0.459 V after one
+   below) are open and listed under ``comparator_resolution``.
 
 Servo resonance at the band edge
    The in-band run of the noise bench first kept the 1e9 H inductor through which the servo sets
@@ -364,6 +487,26 @@ Record gap at ff_hot
    moves the loop's idle tones near the band edge, which may be why, but that was not checked
    further. No mechanism was found missing from the model for this gap, and the transistor record
    was not repeated with other draws, which costs 40 to 47 minutes of CPU each.
+
+Decimation filter
+-----------------
+
+Unsigned zero and a flow over its budget
+   The first version of the planted fault narrowed dsm_dec's ring of partial sums by one bit and
+   exposed that ``clear ? '0 : ring[0]`` is unsigned in SystemVerilog: the narrower element was
+   zero-extended, every negative partial sum turned positive, and the 65 kHz record's words all
+   saturated. The check then took the logarithm of zero and stopped with a traceback, which would
+   not count as a catch. The RTL now writes signed zeros (``ACCUMULATOR_WIDTH'(0)``), and the
+   check refuses a record with no power with its own message. The check also refused the trace's
+   first edges at first, because dsm_ctrl's outputs are unknown until its own reset acts on the
+   first falling edge; unknown inputs are now accepted only while the filter is not running. The
+   first, direct-form FIR held a 36-sample buffer, 876 flip-flops and 5,697 cells, and its flow
+   took 1,161 s of CPU. The transposed form's ring of nine partial sums (64 is 1 modulo 9, so each
+   frame moves the sums one slot with no address logic) gives the same words with 527 flip-flops
+   and 3,189 cells, and 707 to 729 s. That is still over the few minutes aimed at: pin access runs
+   three times at about 110 s each, and the first routing pass leaves about 1,000 violations that
+   four more passes clear. A floorplan at 35 % and density 0.45 saved 5 % of the CPU for 28 % more
+   die, and was not kept.
 
 Layout
 ------
