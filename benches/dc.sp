@@ -35,6 +35,8 @@ let span = 0.8
 let tstop = (2*period + first + cycles)*tclk + 100n
 let worst = 0
 tran $&tclk $&tstop uic
+let cycles_run = 2*period + first + cycles
+echo "cycles_run = $&cycles_run"
 
 let segment = 0
 foreach u 0 0.16 -0.16

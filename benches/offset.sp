@@ -19,6 +19,8 @@ let cycles = 25
 let a1 = 0.25
 let tstop = (first + cycles)*tclk + 100n
 tran $&tclk $&tstop uic
+let cycles_run = first + cycles
+echo "cycles_run = $&cycles_run"
 
 let t0 = first*tclk
 let t1 = (first + cycles)*tclk
