@@ -547,13 +547,16 @@ Limitations
   modulator's SNDR is known only through the model and its .noise estimate.
 - The model's second harmonic differs from the transistors' by up to 11 dB, in either direction.
 - ota1's in-band flicker reads 6.04 to 6.69 uV, above the 6 uV aimed at.
-- A whole-modulator run on the nine extracted cells costs 0.52 s (``supply``) and 0.59 to 0.62 s
-  (``tone``) of CPU a cycle, above the 0.2 s aimed at.
+- A whole-modulator run on the nine extracted cells costs 0.50 s (``supply``) and 0.62 to 0.67 s
+  (``tone``) of CPU a cycle, above the 0.2 s aimed at, and CI takes 370 CPU minutes against a
+  budget of 200 (clean-clone run on cbc6684).
 - Inside the modulator, with clkgen drawn and the floorplan's loads, the clock generator's gap
   reads 0.84 ns at ff_hot with p1 rising after p2 falls (1.11 ns the other way, bottom-plate
   delays 0.99 and 0.71 ns; 10 cycles of the whole modulator's waveforms in a scratch deck
   outside CI), against the 1 ns aimed at.
-- The drawn comparator decides from a threshold of -1.50 mV at tt and moves it by 41 uV with the
-  decision it holds, against the 10 uV that it is to resolve.
+- The drawn comparator decides from a threshold of -1.50 mV at tt and moves it by 54 uV with the
+  decision it holds (-16 to 96 uV over the corners), against the 10 uV that it is to resolve.
+  Inside the modulator at ff_hot it decides high with y2 down to about 4.5 mV below vagnd.
+- dsm_dec's configuration runs in ``make dec`` and not yet in CI.
 - The floorplan places the cells without wiring, so the wire loads between cells are estimates
   from their ports' half perimeters. dsm_ctrl's placement beside the core is a flow result.

@@ -13,7 +13,8 @@ synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow, and ru
 inside every whole-modulator bench through ngspice's d_cosim. In ngspice, with the drawn cells
 simulated from their extracted layouts, the modulator converts a tone and tracks DC inputs at every
 corner. A real-number SystemVerilog model, fed at each corner by block benches, gives the SNDR over
-a long record. The datasheet is `doc/datasheet.rst`.
+a long record. The decimation filter dsm_dec turns the bitstream into 20-bit PCM at 80 kS/s. The
+datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -38,9 +39,9 @@ function is (1 - z^-1)^2. Full scale is 0.4 V peak around vagnd = 0.9 V.
 
 ## Results
 
-Every figure below was printed by the clean-clone run of `.ci/run` on commit 28bf993 (`signoff
-run` on `dsm.toml`, `integrator1.toml`, `integrator2.toml` and `loop.toml`, all ending SIGNOFF
-PASS). In the whole-modulator and block benches all nine leaf cells are simulated from their
+Every figure below was printed by the clean-clone run of `.ci/run` on commit cbc6684 with an empty
+HOME (`signoff run` on `dsm.toml`, `integrator1.toml`, `integrator2.toml` and `loop.toml`, all
+ending SIGNOFF PASS); every row but the offset reads as in the run on 28bf993 before it. In the whole-modulator and block benches all nine leaf cells are simulated from their
 extracted layouts (capacitance only, the MOS cells with their fingers merged), with the
 floorplan's wire loads between them; dsm_ctrl runs in Icarus through d_cosim. The model rows come
 from the real-number model with the parameters that its block decks measured on those netlists at
@@ -56,7 +57,7 @@ the same corner. Only bench sources and loads are ideal. Corners are tt (1.8 V, 
 | second harmonic at -6 dBFS, transistors and model | | -99.0, -90.1 dBc | -89.4, -96.9 dBc | -90.8, -90.3 dBc | -99.1, -92.4 dBc | tone, model |
 | DC tracking, worst of 0 and +-40 % | <= 1 % of span | 0.41 % | 0.30 % | 0.30 % | 0.58 % | dc |
 | model_agreement on the same DC means | <= 0.5 % of span | 0.006 % | 0.006 % | 0.004 % | 0.011 % | agreement |
-| offset, mean +-3 sigma of 30 samples at each corner | +-15 mV | -9.1 to 1.4 mV | -8.5 to 2.6 mV | -8.2 to 2.3 mV | -10.1 to -0.2 mV | offset |
+| offset, mean +-3 sigma of 30 samples at each corner, corrected mean of 25 cycles | +-15 mV | -9.1 to 1.4 mV | -8.6 to 2.5 mV | -8.2 to 2.2 mV | -10.0 to -0.2 mV | offset |
 | settling after a full reference step | <= 0.1 % | 0.017 % | 0.013 % | 0.019 % | 0.020 % | settle |
 | e+ and e- (vrefp and vrefn steps) | | 0.017, 0.007 % | 0.013, 0.009 % | 0.019, 0.008 % | 0.020, 0.005 % | settle |
 | OTA DC gain over +-0.3 V | >= 60 dB | 65.2 dB | 64.7 dB | 62.7 dB | 63.8 dB | ota_dc |
@@ -102,23 +103,60 @@ draw from a spread of about 1.2 dB (84.8 dB mean for the ideal loop over the sam
 `benches/ideal_spread.py`), so the corners above differ by about that much, and so do model and
 transistors on the same record: the model's record over 30 nearby draws reads 82.7 +- 0.3,
 84.9 +- 1.5, 80.7 +- 0.6 and 83.8 +- 0.5 dB at the four corners (`make spread` on the parameters
-of the run above). The transistors' records lie inside that spread's range at ss_cold and
+of the run on 28bf993, whose model figures this run repeats to the last digit). The transistors' records lie inside that spread's range at ss_cold and
 ff_hot, 0.2 dB over its greatest draw at tt and 1.0 dB over it at ss_hot. ngspice's devices are silent in a transient, so SQDR holds
 quantisation noise and distortion only, and the SNDR row comes from the model with its
 .noise-based estimate of the sampled noise and of ota1's flicker. The datasheet
 (`doc/datasheet.rst`) gives the curves and how the noise was estimated, and the design notes give
 the convergence study and the model's comparison with the transistors.
 
-In the run above a tone record cost 0.59 to 0.62 s of CPU a clock cycle on the nine extracted
-cells (about 53 minutes on one core, four records side by side with the offset samples) and
-`supply` 0.52 s, and CI took 76 minutes (4,531 s) on 8 cores with the machine to itself, over the
-30 minutes aimed at. The clock
-generator sets most of the time steps. Its present form, with each phase and its complement from
-gates of their own and sized delays, took 14 % more CPU a cycle than the serial chain it replaced
-(316-cycle tone runs side by side at ss_cold), because its delays hold under the modulator's light
-clock loads where the old chain's collapsed to about 2 ns. Device bypass in ngspice took 13 % off
-a shortened tone run and is not in the decks, because the convergence comparison of `dc`, `offset`
-and `supply` has not been run with it. The design notes list what was measured and tried.
+## CI time
+
+CI is to take at most 40 minutes on 8 cores and 200 CPU minutes, so that a machine with 2 cores
+still finishes in 120 minutes, with 30 minutes as the goal. It misses both. The clean-clone run on
+cbc6684 took 73.5 minutes of wall time on 8 cores and 370.3 CPU minutes (user 365.0, system 5.3).
+That run ended with a failure of its last step, the table below, because the table script was
+handed every folder under `build/signoff/`, `signoff extract`'s among them. The next commit
+hands it the configurations' folders alone, and the table below is that script's output on the
+same run's folders, reordered by CPU, with loop1 and loop2 on one line and the corner lists
+shortened. The dc and offset decks did not echo their cycle count in that run (they do now), so
+their 356 and 41 cycles are typed in from the decks. Every deck logs its own CPU through
+`benches/cpu_seconds.py` and every command bench through `benches/cpu.tcl`, since ngspice's own
+timers count elapsed time.
+
+| runs of | bench | runs | corners | cycles a run | CPU s a cycle | load s | CPU s |
+|---|---|---:|---|---:|---:|---:|---:|
+| dsm | tone | 4 | 4 corners | 5136 | 0.620 to 0.666 | 0.5 to 0.9 | 13218.8 |
+| dsm | offset | 120 | 30 samples at 4 corners | 41 | | 0.4 to 0.8 | 2517.5 |
+| dsm | agreement | 4 | 4 corners | | | | 1828.1 |
+| dsm | model | 4 | 4 corners | | | | 1226.0 |
+| dsm | dc | 4 | 4 corners | 356 | | 0.4 to 0.5 | 665.9 |
+| dsm | settle | 4 | 4 corners | | | 0.5 | 191.7 |
+| dsm | flow | 1 | none | | | | 99.9 |
+| dsm | supply | 1 | tt | 40 | 0.496 | 0.5 | 20.3 |
+| dsm | ota_dc | 4 | 4 corners | | | 0.4 to 0.6 | 14.8 |
+| dsm | logic | 1 | none | | | | 4.5 |
+| dsm | loop1, loop2 | 8 | 4 corners | | | 0.3 | 3.7 |
+| dsm, fault bias_vbnc_source | model | 4 | 4 corners | | | | 1106.4 |
+| dsm, fault ota2_sink_bias | ota_dc | 4 | 4 corners | | | 0.3 to 0.4 | 10.3 |
+| dsm, fault dsm_ctrl_quiet_reload | logic | 1 | none | | | | 4.7 |
+| integrator1 | settle | 4 | 4 corners | | | 0.8 to 1.0 | 367.0 |
+| integrator2 | loop2 | 4 | 4 corners | | | 0.5 to 0.6 | 2.8 |
+| loop | dc | 4 | 4 corners | 356 | | 0.7 to 0.8 | 716.8 |
+| all bench runs | | | | | | | 21999 |
+
+The builds, the layout checks, pytest and the installs took the other 3.6 CPU minutes. The four
+tone records are 220 CPU minutes alone, more than the whole budget, and they set the wall time too
+(53 to 57 minutes each on a core of their own, with the planted faults after them). The offset
+row's window was cut from 100 to 25 cycles (a sample now takes 21 s instead of 67 s), and the
+model bench's comparator deck now holds short steps only while the latch decides (the bench takes
+4.5 to 4.8 CPU minutes a corner instead of 7.2). A charge tolerance of 1e-13 would have cut the
+tone to 0.37 s a cycle, but it moved dc at ff_hot by 0.027 % of span against the 0.01 % that the
+convergence rule allows, so it is not in the decks (design notes, Charge tolerance, not adopted).
+The next lever is the clock generator's share of the time steps. `signoff/pending` lists the
+budget as `ci_time`, and no new row comes into CI until the table is within it, so dsm_dec's
+configuration stays out of CI for now. The configurations still run one after another, and
+running them side by side was not tried.
 
 ## Layout
 
@@ -172,6 +210,7 @@ fault check passes only if the named check goes from pass to fail on that copy.
 | dsm_ctrl_quiet_reload | overload and en resets no longer reload the run counter's quiet count | logic_bench (dsm) |
 | caps1_c1b_strap_row | C1's top-plate strap drawn in the wrong row gap of caps1 | LVS (integrator1) |
 | comparator_input_drains | the input pair's drains exchanged in the comparator's layout | LVS (loop) |
+| dsm_dec_accumulator_short | dsm_dec's ring of partial sums one bit short, so a full-scale sum wraps | dec_bench (dec, in `make dec`, not in CI) |
 
 ## Using it
 
@@ -190,14 +229,19 @@ On a fresh machine:
 `make test` runs the pytest tests, draws the nine leaf cells into `build/layout/` (`make layout`),
 merges the fingers of the MOS cells' extracted netlists (`make merged`), builds the Icarus image of dsm_ctrl
 that the whole-modulator benches load (`make cosim`), runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. `make logic` runs the logic bench and the flow alone.
+`signoff/` and prints `signoff/pending`. `make logic` runs the logic bench and the flow alone. `make dec` runs the
+decimator's configuration (bench, flow and planted fault, about 13 CPU minutes) and redraws its two
+curves.
 `make sweep` runs the model's input-level sweep and the longest run of equal bits against DC level
 (about 2 minutes). `make plots` runs the benches behind the datasheet curves at tt and redraws them
 with `doc/plots.py` (about 45 minutes, mostly the tone record). `make design` runs the two design
 benches with no row, `switches` and `phases`, at every corner. `phases` fails on the drawn comparator,
 whose decisions on its +-10 uV pattern go wrong (`signoff/pending`, row comparator_resolution). `make convergence` compares the
-whole-modulator figures at tt and ff_hot with a run at reltol = 1e-5; it takes hours, mostly in the
-two tight tone runs. `tclsh layout/floorplan.tcl` redraws `doc/floorplan.png` from
+whole-modulator figures at tt and ff_hot with a run at reltol = 1e-5, the tone records with the
+ideal loop's spread, and the decisions of 1,000 cycles at ff_hot with y2 (about 3 CPU hours);
+`tclsh benches/convergence.tcl -chgtol VALUE` does the same with a charge tolerance added to the
+decks. It fails today on the decision check (design notes, Comparator's decisions inside the
+modulator). `tclsh layout/floorplan.tcl` redraws `doc/floorplan.png` from
 the built GDS.
 
 ## Ports of dsm
@@ -226,16 +270,60 @@ the built GDS.
 | bit_out | out | `bit` retimed on the falling clk edge |
 | ovl | out | one-cycle pulse after 64 identical bits |
 
+## Decimation filter dsm_dec
+
+dsm_dec (`rtl/dsm_dec.sv`) turns the bitstream into 20-bit PCM at 80 kS/s for the speech
+processor. A sinc^4 stage decimates by 16, and one 33-tap FIR decimates by 4 and corrects the
+sinc stage's 0.22 dB droop at 20 kHz; its taps share one 18 by 18 multiplier, and its nine partial
+sums turn in a ring. Every accumulator holds full scale times its stage's sum of abs(h), and the
+word is rounded once and saturated at +-(2^19 - 1). `benches/dec/coefficients.py` designs the
+coefficients and writes the generated package `rtl/dsm_dec_coefficients.sv`. `doc/dsm_dec.rst`
+gives the structure, the schedule of the taps and the word widths.
+
+| Port | Direction | Notes |
+|---|---|---|
+| clk | in | every register changes on the falling edge |
+| rst_n | in | low clears every register at once |
+| run | in | low while rst_n or en is low; two-stage synchroniser; the word frame restarts when it rises, and overload resets leave it high |
+| bit_in | in | `bit_out` of dsm_ctrl |
+| ovl | in | `ovl` of dsm_ctrl |
+| pcm[19:0] | out | two's complement; a bit density of 0.5 + m/2 gives m (2^19 - 1); saturated at +-(2^19 - 1) |
+| pcm_valid | out | one cycle high with each new word, every 64 cycles |
+| pcm_ovl | out | high with each word during whose 64 cycles ovl fired |
+
+Its bench (`benches/dec.tcl`) runs the model with its parameters at tt, dsm_ctrl and dsm_dec in
+Icarus, and compares every output on every edge with an integer reference computed from the
+coefficient package in Python (`benches/dec/decimation.py`). Its flow script is
+`benches/flow.tcl dsm_dec`. The figures below are from the `make dec` run on commit 0726d8f.
+
+| Row (project's own) | Limit | Result |
+|---|---|---|
+| dec_bench, failed checks (words, pcm_valid period, wrong-sign words in a step from -0.5 to 1.05 of full scale, alias tones, rounding) | 0 | 0 of 2,459 words |
+| dec_reset, unknown outputs after reset | 0 | 0 |
+| dec_sndr_loss, bitstream SNDR less PCM SNDR, 81,920 cycles | +-0.2 dB | -0.0068 dB (79.045 and 79.052 dB) |
+| dec_ripple, 0 to 20 kHz | <= 0.05 dB | 0.0145 dB |
+| dec_alias, every band that folds into 0 to 20 kHz | >= 80 dB | 90.97 dB (60 kHz) |
+| -6 dBFS tones at 65 and 305 kHz, at 15 kHz in the PCM (in dec_bench) | <= -86 dBFS | -95.3, -103.5 dBFS |
+| rounding noise under the modulator's in-band noise (in dec_bench) | >= 20 dB | 40.9 dB |
+| dec_route, violations after detailed routing | 0 | 0 |
+| dec_slack_slow, dec_slack_fast, 5 % derate | >= 0 ns | 0.478, 0.106 ns |
+
+The group delay is 56.85 us (291 cycles). The block takes 79,245 um2 of die on sky130_fd_sc_hd
+(38,630 um2 of cells, 527 flip-flops) and 315 uW at typical and 5.12 MHz, with bit_in toggling in
+half the cycles. Its configuration `benches/dec/dec.toml` is run by `make dec` and not by CI: a
+new row is admitted only while CI's run table is within its budget, which it is not (below), and
+the flow alone costs about 12 CPU minutes. `signoff/pending` lists it as `dec`.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: leaf cells, then `integrator1`, `integrator2` and `dsm` with the floorplan's wire loads |
-| `rtl/` | the control logic `dsm_ctrl.sv` |
+| `rtl/` | the control logic `dsm_ctrl.sv`, the decimation filter `dsm_dec.sv` and its generated coefficient package |
 | `model/` | the real-number model `dsm_model.sv`, with its 1/f source of ota1's flicker, and the testbench that runs it on the benches' records |
-| `benches/` | ngspice decks, `modulator.inc` (the whole-modulator fixture) with `dsm_ctrl.inc` (d_cosim and bridges), the model's parameter decks in `benches/model/`, the command benches `model.tcl`, `agreement.tcl`, `logic.tcl` and `flow.tcl`, the logic testbenches in `benches/logic/`, the spectrum measurement, the CPU-time script, the convergence comparison and the ideal loop's SQDR spread |
-| `flow/` | the stock flow's design configuration and constraints for dsm_ctrl |
+| `benches/` | ngspice decks, `modulator.inc` (the whole-modulator fixture) with `dsm_ctrl.inc` (d_cosim and bridges), the model's parameter decks in `benches/model/`, the command benches `model.tcl`, `agreement.tcl`, `logic.tcl`, `dec.tcl` and `flow.tcl`, the logic testbenches in `benches/logic/`, the decimator's testbenches, coefficient design, integer reference and configuration in `benches/dec/`, the spectrum measurement, the CPU scripts (`cpu_seconds.py` for a deck, `cpu.tcl` for a command bench, `cpu_per_cycle.tcl`, and `run_table.tcl`, CI's table), the convergence comparison with its decision deck and the ideal loop's SQDR spread |
+| `flow/` | the stock flow's design configurations and constraints for dsm_ctrl and dsm_dec |
 | `layout/` | Magic Tcl scripts of the nine leaf cells with their shared procedures, the finger merge of extracted netlists, the floorplan script and its picture script |
-| `signoff/` | the locked limits, the configurations `dsm.toml` (whole modulator, model and logic), `integrator1.toml`, `integrator2.toml` and `loop.toml` (the drawn cells in three groups), and the pending list |
-| `tests/` | pytest tests of the spectrum measurement, the spread script, the CPU-time script and the model's flicker source (run alone in Icarus by `dsm_flicker_tb.sv`); `tests/cases/` holds the logs that the CPU-time tests read, `tests/faults/` the planted faults |
-| `doc/` | the datasheet with its curves and their script, the design review table, the design notes, the crossing runs and the floorplan picture |
+| `signoff/` | the locked limits, the configurations `dsm.toml` (whole modulator, model and logic), `integrator1.toml`, `integrator2.toml` and `loop.toml` (the drawn cells in three groups), the decimator's limits `dec.limits.toml`, and the pending list |
+| `tests/` | pytest tests of the spectrum measurement, the spread script, the CPU scripts, the decimator's reference and check, and the model's flicker source (run alone in Icarus by `dsm_flicker_tb.sv`); `tests/cases/` holds the logs that the CPU-time tests read and the model's parameters at tt for the decimator bench, `tests/faults/` the planted faults |
+| `doc/` | the datasheet with its curves and their scripts, dsm_dec's description, the design review table, the design notes, the crossing runs and the floorplan picture |
