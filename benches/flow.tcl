@@ -1,6 +1,5 @@
 # A logic block through the stock ORFS flow, then OpenSTA at each library corner and power at typical.
-# Usage: tclsh benches/flow.tcl ?DESIGN?, default dsm_ctrl. A design's configuration is
-# flow/DESIGN.mk; dsm_ctrl's, the first, is flow/config.mk.
+# Usage: tclsh benches/flow.tcl ?DESIGN?, default dsm_ctrl, whose configuration is flow/DESIGN.mk.
 
 package require json
 
@@ -28,18 +27,12 @@ if {[llength $argv] > 1} {
 set design [expr {[llength $argv] ? [lindex $argv 0] : "dsm_ctrl"}]
 
 set root [pwd]
-if {$design eq "dsm_ctrl"} {
-    set config [file join $root flow config.mk]
-} else {
-    set config [file join $root flow $design.mk]
-}
+set config [file join $root flow $design.mk]
 if {![file readable $config]} {
     fail "no flow configuration $config for $design"
 }
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set run [file join [file normalize $env(SIGNOFF_DIR)] orfs]
-} elseif {$design eq "dsm_ctrl"} {
-    set run [file join $root build flow]
 } else {
     set run [file join $root build flow_$design]
 }
