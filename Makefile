@@ -6,15 +6,15 @@ IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all modulator design convergence layout merged cosim logic dec sweep spread plots test pytest signoff pending clean
+.PHONY: all modulator design convergence layout merged wire-loads wire-loads-check core-png cosim logic dec sweep spread plots test pytest signoff pending clean
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ota1 caps1 sw1 ota2 caps2 sw2 comparator clkgen bias
-MERGED := ota1 sw1 ota2 sw2 comparator clkgen bias
+MERGED := ota1 sw1 ota2 sw2 comparator clkgen bias dsm
 
 # configuration that extracts each drawn cell
-config_of = signoff/$(if $(filter $(1),ota1 caps1 sw1),integrator1,$(if $(filter $(1),ota2 caps2 sw2),integrator2,loop)).toml
+config_of = $(if $(filter $(1),dsm),layout/core_extract.toml,signoff/$(if $(filter $(1),ota1 caps1 sw1),integrator1,$(if $(filter $(1),ota2 caps2 sw2),integrator2,loop)).toml)
 
 all: modulator
 
@@ -35,8 +35,8 @@ design:
 convergence: cosim
 	tclsh benches/convergence.tcl -j 8
 
-# drawn cells, .mag and .gds in build/layout
-layout: $(DRAWN:%=build/layout/%.gds)
+# drawn cells and the core, .mag and .gds in build/layout
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/dsm.gds
 
 # Magic exits 0 after an error in a script, so the old cell is removed first and a missing one fails.
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mim_array.tcl layout/single_finger.tcl | build/layout
@@ -47,6 +47,16 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/mim_array.tcl layout/s
 build/layout:
 	mkdir -p $@
 
+# the core takes its placement from the floorplan, which reads the leaf cells
+build/floorplan/placement.txt: layout/floorplan.tcl layout/netlist.tcl $(DRAWN:%=build/layout/%.gds)
+	tclsh layout/floorplan.tcl
+
+build/layout/dsm.gds: layout/dsm.tcl layout/common.tcl build/floorplan/placement.txt $(DRAWN:%=build/layout/%.gds)
+	@rm -f $@ build/layout/dsm.mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/dsm.log 2>&1 || { cat build/layout/dsm.log; exit 1; }
+	@test -s $@ || { echo "no $@ written"; cat build/layout/dsm.log; exit 1; }
+	@grep '^dsm: ' build/layout/dsm.log
+
 # the whole-modulator runs take the drawn transistors with their fingers merged
 merged: $(MERGED:%=build/merged/%.spice)
 
@@ -54,6 +64,23 @@ build/merged/%.spice: build/layout/%.gds layout/merge_fingers.tcl
 	@mkdir -p build/merged
 	$(SIGNOFF) extract $(call config_of,$*) $*
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
+
+# picture of the drawn core for the README and datasheet
+core-png: build/layout/dsm.gds
+	klayout -zz -r layout/core_png.py
+
+# The block decks' wire loads come from the core's extraction. benches/wire_loads.inc is committed,
+# and the test fails when the drawn core no longer gives the same file.
+wire-loads: build/wire_loads.inc
+	cp build/wire_loads.inc benches/wire_loads.inc
+
+wire-loads-check: build/wire_loads.inc
+	diff benches/wire_loads.inc build/wire_loads.inc
+
+build/wire_loads.inc: merged build/floorplan/placement.txt layout/wire_loads.tcl layout/netlist.tcl
+	$(SIGNOFF) extract signoff/integrator1.toml caps1
+	$(SIGNOFF) extract signoff/integrator2.toml caps2
+	tclsh layout/wire_loads.tcl $@
 
 # control logic as the Icarus image that ngspice's d_cosim loads in the whole-modulator benches
 cosim: build/cosim/dsm_ctrl.vvp
@@ -95,7 +122,7 @@ plots: cosim layout
 		--model $(PLOTS)/model/spec/model/tt/bits_record.txt \
 		--sweep build/model_sweep/sndr_vs_level.csv
 
-test: pytest layout merged cosim signoff pending
+test: pytest layout merged wire-loads-check cosim signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,9 @@
 loop1: ota1 loop gain in the integration-phase network
 * Real caps1 and sw1 with the phase-2 switches held closed by DC gate levels (vrefp path),
-* wiring loads as in integrator1 and dsm.
+* with the drawn core's wire loads.
+
+* wire loads between the cells, from the drawn core's extraction
+.include benches/wire_loads.inc
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -26,11 +29,11 @@ vin vin 0 {vagnd}
 xsw vdd 0 vin vrefp vrefn vcmi vagnd c1a c1b vg out 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sw1
 xcap c1a c1b vg out 0 caps1
 xota vdd 0 vcmi inn out vbn vbnc vbp vbpc ota1
-cw_c1a c1a 0 5.0f
-cw_c1b c1b 0 3.0f
-cw_vg vg 0 9.7f
+cw_c1a c1a 0 {wire_xint1_c1a}
+cw_c1b c1b 0 {wire_xint1_c1b}
+cw_vg vg 0 {wire_xint1_vg}
 * y1's wiring, and sw2 in phase 2, whose y1 switches are open
-cw_out out 0 13.9f
+cw_out out 0 {wire_y1}
 xsw2 vdd 0 out vrefp vrefn vcmi vagnd vagnd vrefp vcmi vcmi vagnd 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd sw2
 
 * AC break at the inverting input

@@ -1,7 +1,9 @@
 loop2: ota2 loop gain in the integration-phase network
 * Real caps2 and sw2 with the phase-2 switches held closed by DC gate levels (vrefp path),
-* wiring loads as in integrator2 and dsm.
+* with the drawn core's wire loads.
 
+* wire loads between the cells, from the drawn core's extraction
+.include benches/wire_loads.inc
 .include cells/bias.spice
 
 * supplies and bias
@@ -28,12 +30,12 @@ vy1 y1 0 {vagnd}
 xsw vdd 0 y1 vrefp vrefn vcmi vagnd c3a c3da c3b vg out 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd sw2
 xcap c3a c3da c3b vg out 0 caps2
 xota vdd 0 vcmi inn out vbn vbnc vbp vbpc ota2
-cw_c3a c3a 0 3.3f
-cw_c3da c3da 0 4.0f
-cw_c3b c3b 0 1.5f
-cw_vg vg 0 15.8f
-* y2's wiring (17.5 fF) and the comparator's input pair
-cw_out out 0 19.5f
+cw_c3a c3a 0 {wire_xint2_c3a}
+cw_c3da c3da 0 {wire_xint2_c3da}
+cw_c3b c3b 0 {wire_xint2_c3b}
+cw_vg vg 0 {wire_xint2_vg}
+* y2's wiring and the comparator's input pair (2 fF)
+cw_out out 0 {wire_y2+2e-15}
 
 * AC break at the inverting input
 * The servo holds out at vagnd through the inductor, so the OTA sits at its rest point, and vg takes its DC from vcmi the same way.

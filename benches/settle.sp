@@ -4,8 +4,7 @@ First integrator settling after full reference steps
 * the other. Two phases 2 are stretched by ten clock periods; the settled value of that same
 * transfer is read at the end of the long phase and compared with y1 at the normal phase end.
 
-.include cells/integrator1.spice
-.include cells/integrator2.spice
+.include benches/integrators.inc
 
 * schematic blocks around the first integrator
 .include cells/bias.spice
@@ -22,14 +21,10 @@ vdd vdd 0 {vdd}
 ib vdd ibias 10u
 xbias vdd 0 ibias vbn vbnc vbp vbpc bias
 xclk vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
-xint1 vdd 0 vin vrefp vrefn vcmi vagnd y1 vbn vbnc vbp vbpc
-+ p1 p1b p1d p1db p2 p2b fp fpb fn fnb rsti rstib integrator1
-xint2 vdd 0 y1 vrefp vrefn vcmi vagnd y2 vbn vbnc vbp vbpc
-+ p1 p1b p1d p1db p2 p2b p2d p2db fp fpb fn fnb rsti rstib integrator2
 xcmp vdd 0 cmp vagnd p1 p1b p2d p2db fp fpb fn fnb bit comparator
 cbit bit 0 10f
-* y2's wiring (17.5 fF in the floorplan) and the comparator's input pair
-cy2 y2 0 19.5f
+* y2's wiring and the comparator's input pair (2 fF)
+cy2 y2 0 {wire_y2+2e-15}
 
 * references through 50 Ohm with 100 nF
 vrp vrefp_src 0 {vrefp}
@@ -61,7 +56,7 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 {vdd} {6.5*tclk} {vdd} {6.5*tclk+0.5n} 0)
 rrst rst_src rst 50
 
-.save v(y1) v(xint1.vg) v(vcmi)
+.save v(y1) v(vg1) v(vcmi)
 .control
 shell python3 $ROOT/benches/cpu_seconds.py load_s
 let tclk = 195.3125n
@@ -79,7 +74,7 @@ while late < 2
   tran 0.5n $&tstop
   if late = 0
     * waveform for the datasheet
-    wrdata settle.txt v(y1) v(xint1.vg)
+    wrdata settle.txt v(y1) v(vg1)
   end
 
   * cycle 20 then cycle 35, each with its stretched phase 2
@@ -93,8 +88,8 @@ while late < 2
     meas tran ybefore find v(y1) at=$&tb
     meas tran ynormal find v(y1) at=$&tn
     meas tran ysettled find v(y1) at=$&tl
-    meas tran vgmax max v(xint1.vg) from=$&tp to=$&tn
-    meas tran vgmin min v(xint1.vg) from=$&tp to=$&tn
+    meas tran vgmax max v(vg1) from=$&tp to=$&tn
+    meas tran vgmin min v(vg1) from=$&tp to=$&tn
     meas tran cmi avg v(vcmi) from=$&tp to=$&tn
     let step = ysettled - ybefore
     let error = 100*abs(ynormal - ysettled)/abs(step)

@@ -421,14 +421,16 @@ p2d closes, and y1 follows it through C2 before ota1 pulls it back.
 Layout
 ------
 
-.. image:: floorplan.png
+.. image:: core.png
 
 Every leaf cell is drawn from the kit's device generators by a Magic Tcl script, with
-hand-placed wires. The floorplan above places the nine cells, with no wiring, in a core of 310.3
-by 162.7 um (50,478 um2): the second integrator over the first, each switch row beside its
-capacitor array, and the bias generator, ota2, the comparator and the clock generator stacked
-east of ota1. Each wire load between cells in the netlists is its net's half-perimeter length in
-that floorplan at 82.5 aF/um of metal 2; the phase lines come to about 22 fF each.
+hand-placed wires, and the nine cells are wired into one drawn core of 342.3 by 187.7 um inside
+its supply ring (64,632 um2 with its pins). The second integrator sits over the first, each switch
+row beside its capacitor array, and the bias generator, ota2, the comparator and the clock
+generator stack east of ota1. vss and vdd run as 3 um rings on metal 4 and metal 5, the analog
+pins leave at the south edge and the digital ones at the east edge. Every reference and signal
+track stays under 5 Ohm. The drawn wires load the phase lines with 45 to 76 fF each, y1 with
+63 fF and y2 with 53 fF, two to four times the floorplan's estimates.
 
 .. list-table::
    :header-rows: 1

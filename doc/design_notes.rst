@@ -591,3 +591,25 @@ caps2 without a ground port
    on an unlabelled net, which Magic extracts as an untied substrate. caps2 now has a vss port on
    its ring, as caps1 has.
 
+
+y2 over 5 Ohm in the first drawn core
+   The first wiring of the core gave y2 7.30 Ohm, with every segment in series, mostly from
+   1.5 to 2 um metal 4 runs over ota1 and towards ota2. Widening its metal 4 run at y = 148.8 um
+   to 3 um shorted y2 to vdd: the run reached a via landing of a vdd strap that climbs from
+   metal 4 to the metal 5 ring, and Magic's DRC passed, since the two shapes merged into one.
+   LVS found it (port vdd also had y2's devices). The run is now 2.6 um wide and moved down by
+   0.4 um, clear of that landing, and the metal 5 and metal 4 legs towards ota2 are 3 um wide,
+   which brings y2 to 4.62 Ohm. `layout/dsm.tcl` now writes no cell when a measured track
+   reaches 5 Ohm.
+
+ota2's vbpc label on no metal
+   ota2's vbpc port label lies 1.6 um below the metal 1 gate bar that carries vbpc, on no
+   shape, so the first LVS of the core found vbpc open between bias and ota2. The core now
+   connects to the bar itself. The label in `layout/ota2.tcl` is still to be moved
+   (``ota2_vbpc_label`` in the pending list).
+
+The core's merged netlist needed before its configuration could extract it
+   `signoff/core.toml` names the merged netlist with `extracted`, and signoff refuses a
+   configuration whose file is missing, so `make merged` could not extract the core through it.
+   The core is extracted through `layout/core_extract.toml`, which lists dsm alone with no
+   benches, and the merge follows from that.

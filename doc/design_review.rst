@@ -302,8 +302,8 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 A reading of the plan's last part (CI budget, decimation filter, drawn core, modes) added the cases
-below. H3 (the drawn core) and H4 (standby) come with parts that are not built yet, and
-``signoff/pending`` lists them under ``core`` and ``modes``.
+below. H4 (standby) comes with parts that are not built yet, and ``signoff/pending`` lists them
+under ``modes``.
 
 .. list-table::
    :header-rows: 1
@@ -362,8 +362,10 @@ below. H3 (the drawn core) and H4 (standby) come with parts that are not built y
      - high
      - The core's simulation netlist is its extraction with fingers merged, and the levels above
        the leaf cells hold only instances.
-     - LVS of the core, and settle and supply at ss_hot on both netlists. Not built yet
-       (``core``).
+     - LVS of the core in ``signoff/core.toml``, with the planted fault
+       ``core_reset_lines_exchanged`` that LVS catches. Settle and supply at ss_hot on the merged
+       netlists and on Magic's read 0.0207 and 0.0205 % and 181.28 and 181.43 uA (README, Results).
+       The block decks include ``benches/wire_loads.inc`` and say so in their comments. All exist.
    * - H4
      - A pd input that dsm_ctrl samples on the falling clk edge is lost when the clock stops with
        pd, and after standby the loop resumed with no reset while vbn was still charging.

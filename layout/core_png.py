@@ -1,5 +1,5 @@
-# Picture of the core floorplan, from the built GDS and build/floorplan/placement.txt
-# klayout -zz -r layout/core_png.py  (run by layout/floorplan.tcl from the project root)
+# Picture of the drawn core, from build/layout/dsm.gds, with its outline
+# klayout -zz -r layout/core_png.py  (make core-png, from the project root)
 
 import os
 import sys
@@ -8,61 +8,39 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.getcwd()
-BUILD = os.path.join(ROOT, "build", "layout")
-PLACEMENT = os.path.join(ROOT, "build", "floorplan", "placement.txt")
-PICTURE = os.path.join(ROOT, "doc", "floorplan.png")
-CORE = os.path.join(ROOT, "build", "floorplan", "core.gds")
+CORE = os.path.join(ROOT, "build", "layout", "dsm.gds")
+FRAMED = os.path.join(ROOT, "build", "layout", "dsm_outline.gds")
+PICTURE = os.path.join(ROOT, "doc", "core.png")
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
-# the core outline goes on the kit's prBoundary layer
+# the outline goes on the kit's prBoundary layer
 OUTLINE = (235, 4)
 
-if not os.path.exists(PLACEMENT):
-    sys.exit(f"core_png: {PLACEMENT} is missing, run tclsh layout/floorplan.tcl")
-places = {}
-core_size = None
-with open(PLACEMENT) as lines:
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words[0] == "core":
-            core_size = (float(words[1]), float(words[2]))
-        else:
-            places[words[0]] = (float(words[1]), float(words[2]))
-if core_size is None or not places:
-    sys.exit(f"core_png: {PLACEMENT} holds no core outline or no cell")
-
+if not os.path.exists(CORE):
+    sys.exit(f"core_png: {CORE} is missing, run make layout first")
 core = db.Layout()
-core.dbu = 0.001
-top = core.create_cell("dsm_core")
-for name, (x, y) in places.items():
-    path = os.path.join(BUILD, name + ".gds")
-    if not os.path.exists(path):
-        sys.exit(f"core_png: {path} is missing, run make layout first")
-    part = db.Layout()
-    part.read(path)
-    source = part.cell(name)
-    if source is None:
-        sys.exit(f"core_png: {path} has no cell {name}")
-    target = core.create_cell(name)
-    target.copy_tree(source)
-    top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x, y)))
+core.read(CORE)
+top = core.cell("dsm")
+if top is None:
+    sys.exit(f"core_png: {CORE} has no cell dsm")
 
+box = top.dbbox()
 outline = core.layer(*OUTLINE)
-width, height = core_size
-for box in (db.DBox(0, 0, width, 0.5), db.DBox(0, height - 0.5, width, height),
-            db.DBox(0, 0, 0.5, height), db.DBox(width - 0.5, 0, width, height)):
-    top.shapes(outline).insert(box)
-core.write(CORE)
+edge = 0.5
+for side in (db.DBox(box.left, box.bottom, box.right, box.bottom + edge),
+             db.DBox(box.left, box.top - edge, box.right, box.top),
+             db.DBox(box.left, box.bottom, box.left + edge, box.top),
+             db.DBox(box.right - edge, box.bottom, box.right, box.top)):
+    top.shapes(outline).insert(side)
+core.write(FRAMED)
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.load_layout(CORE, True)
+view.load_layout(FRAMED, True)
 view.load_layer_props(LAYERS)
 view.max_hier()
 view.zoom_fit()
-view.save_image(PICTURE, 1000, int(1000 * height / width) + 20)
-print(f"core_png: {PICTURE}")
+view.save_image(PICTURE, 1000, int(1000 * box.height() / box.width()) + 20)
+print(f"core_png: {PICTURE}, core {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")

@@ -5,8 +5,8 @@ set build build/layout
 set out build/floorplan
 set tech [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
 set track_width 0.4
-set gap 6.0
-set margin 5.0
+set gap 12.0
+set margin 12.0
 
 # Placement, each cell to the east of or above cells already placed
 # The second integrator sits over the first, with each switch row beside its capacitor array.
@@ -27,6 +27,8 @@ set plan {
 set netlists {cells/dsm.spice cells/integrator1.spice cells/integrator2.spice}
 set top dsm
 set skipped {vdd vss}
+
+source layout/netlist.tcl
 
 # Cell outlines and port labels from the .mag files
 
@@ -86,63 +88,6 @@ proc read_mag {cell} {
         dict set ports $name [lmap value $position {expr {$value * $unit}}]
     }
     return [dict create box $box ports $ports]
-}
-
-# Subcircuits and their instances, with + continuation lines joined
-
-proc read_netlists {paths} {
-    set subcircuits [dict create]
-    foreach path $paths {
-        set channel [open $path]
-        set text [regsub -all {\n\+} [read $channel] " "]
-        close $channel
-        set name ""
-        foreach line [split $text \n] {
-            set words [regexp -all -inline {\S+} [regsub {\$.*} $line ""]]
-            set first [string tolower [lindex $words 0]]
-            if {$first eq ".subckt"} {
-                set name [lindex $words 1]
-                dict set subcircuits $name ports [lrange $words 2 end]
-                dict set subcircuits $name instances {}
-            } elseif {$first eq ".ends"} {
-                set name ""
-            } elseif {$name ne "" && [string index $first 0] eq "x"} {
-                dict with subcircuits $name {
-                    lappend instances [list [lindex $words 0] [lrange $words 1 end-1] [lindex $words end]]
-                }
-            }
-        }
-    }
-    return $subcircuits
-}
-
-# leaf pins of every net below a subcircuit: net -> {instance cell port ...}
-proc flatten {subcircuits name prefix connections leaves pins} {
-    set ports [dict get $subcircuits $name ports]
-    foreach entry [dict get $subcircuits $name instances] {
-        lassign $entry instance nets cell
-        set path $prefix$instance
-        set global {}
-        foreach net $nets {
-            set index [lsearch -exact $ports $net]
-            if {$index >= 0} {
-                lappend global [lindex $connections $index]
-            } else {
-                lappend global $prefix$net
-            }
-        }
-        if {$cell in $leaves} {
-            set cell_ports [dict get $subcircuits $cell ports]
-            foreach net $global port $cell_ports {
-                dict lappend pins $net [list $path $cell $port]
-            }
-        } elseif {[dict exists $subcircuits $cell]} {
-            set pins [flatten $subcircuits $cell $path/ $global $leaves $pins]
-        } else {
-            error "floorplan: no subcircuit $cell under $name"
-        }
-    }
-    return $pins
 }
 
 # metal2 to substrate per um of a track, from the kit's first extraction style
@@ -277,9 +222,3 @@ close $channel
 puts [format "floorplan: core %.1f x %.1f um, %.0f um2; %.0f um of nets between cells" \
     $core_width $core_height [expr {$core_width * $core_height}] $total_length]
 puts "floorplan: $out/placement.txt, $out/loads.txt"
-
-# picture
-if {[catch {exec klayout -zz -r layout/core_png.py 2>@1} message]} {
-    error "floorplan: the picture failed: $message"
-}
-puts $message

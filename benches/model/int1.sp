@@ -5,8 +5,7 @@ Model parameters: first integrator settling and offset
 * by ten periods to give the settled value of the same transfer. With vin on vagnd (hold = 1), each
 * cycle moves y1 by 0.1 V, and the drift of y1 over twelve cycles gives the offset.
 
-.include cells/integrator1.spice
-.include cells/integrator2.spice
+.include benches/integrators.inc
 
 .options reltol=1e-4 klu
 
@@ -18,14 +17,10 @@ vdd vdd 0 {vdd}
 ib vdd ibias 10u
 xbias vdd 0 ibias vbn vbnc vbp vbpc bias
 xclk vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
-xint1 vdd 0 vin vrefp vrefn vcmi vagnd y1 vbn vbnc vbp vbpc
-+ p1 p1b p1d p1db p2 p2b fp fpb fn fnb rsti rstib integrator1
-xint2 vdd 0 y1 vrefp vrefn vcmi vagnd y2 vbn vbnc vbp vbpc
-+ p1 p1b p1d p1db p2 p2b p2d p2db fp fpb fn fnb rsti rstib integrator2
 xcmp vdd 0 cmp vagnd p1 p1b p2d p2db fp fpb fn fnb bit comparator
 cbit bit 0 10f
-* y2's wiring (17.5 fF in the floorplan) and the comparator's input pair
-cy2 y2 0 19.5f
+* y2's wiring and the comparator's input pair (2 fF)
+cy2 y2 0 {wire_y2+2e-15}
 
 * references through 50 Ohm with 100 nF
 vrp vrefp_src 0 {vrefp}

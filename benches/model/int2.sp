@@ -5,7 +5,8 @@ Model parameters: second integrator settling and offset
 * by ten periods to give the settled value of the same transfer. With y1 on vagnd (hold = 1), each
 * cycle moves y2 by 0.1 V, and the drift of y2 over twelve cycles gives the offset.
 
-.include cells/integrator2.spice
+* wire loads between the cells, from the drawn core's extraction
+.include benches/wire_loads.inc
 
 .options reltol=1e-4 klu
 
@@ -17,12 +18,17 @@ vdd vdd 0 {vdd}
 ib vdd ibias 10u
 xbias vdd 0 ibias vbn vbnc vbp vbpc bias
 xclk vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
-xint2 vdd 0 y1 vrefp vrefn vcmi vagnd y2 vbn vbnc vbp vbpc
-+ p1 p1b p1d p1db p2 p2b p2d p2db fp fpb fn fnb rsti rstib integrator2
+xsw2 vdd 0 y1 vrefp vrefn vcmi vagnd c3a c3da c3b vg2 y2 p1 p1b p1d p1db p2 p2b p2d p2db fp fpb fn fnb rsti rstib sw2
+xcap2 c3a c3da c3b vg2 y2 0 caps2
+xota2 vdd 0 vcmi vg2 y2 vbn vbnc vbp vbpc ota2
+cw_c3a c3a 0 {wire_xint2_c3a}
+cw_c3da c3da 0 {wire_xint2_c3da}
+cw_c3b c3b 0 {wire_xint2_c3b}
+cw_vg2 vg2 0 {wire_xint2_vg}
 xcmp vdd 0 cmp vagnd p1 p1b p2d p2db fp fpb fn fnb bit comparator
 cbit bit 0 10f
-* y2's wiring (17.5 fF in the floorplan) and the comparator's input pair
-cy2 y2 0 19.5f
+* y2's wiring and the comparator's input pair (2 fF)
+cy2 y2 0 {wire_y2+2e-15}
 
 * references through 50 Ohm with 100 nF
 vrp vrefp_src 0 {vrefp}
@@ -41,8 +47,8 @@ ccm vcmi 0 100n
 * odd cycles: y1 high with vrefn fed back; even cycles the reverse
 vy1 y1_src 0 pulse({vagnd-(1-hold)*0.3} {vagnd+(1-hold)*0.3} {(0.75+late)*tclk} 0.5n 0.5n {tclk-0.5n} {2*tclk})
 ry1 y1_src y1 100
-* y1's wiring in the floorplan
-cwy1 y1 0 13.9f
+* y1's wiring
+cwy1 y1 0 {wire_y1}
 vcmp cmp_src vagnd_src pulse(0.05 -0.05 {(0.75+late)*tclk} 0.5n 0.5n {tclk-0.5n} {2*tclk})
 rcmp cmp_src cmp 1k
 

@@ -8,8 +8,8 @@ Model parameters: sampled noise of C1 and C3 in each phase, and the first integr
 * Its flicker is handed on every cycle like an offset, so it is the in-band noise at the
 * integrator's input with gain 1, and noise_inband1.txt holds every device's part of it.
 
-.include cells/integrator1.spice
-.include cells/integrator2.spice
+* wire loads between the cells, from the drawn core's extraction
+.include benches/wire_loads.inc
 
 * supplies, bias and references
 vdd vdd 0 {vdd}
@@ -40,8 +40,11 @@ lout1a out_s vagnd 1e9
 xsw1b vdd 0 vin vrefp vrefn vcmi vagnd c1a_i c1b_i vg_i out_i 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd sw1
 xcap1b c1a_i c1b_i vg_i out_i 0 caps1
 xota1 vdd 0 vcmi vg_i out_i vbn vbnc vbp vbpc ota1
-* y1's wiring in the floorplan
-cw1 out_i 0 13.9f
+* wiring of the network and y1's
+cw1a c1a_i 0 {wire_xint1_c1a}
+cw1b c1b_i 0 {wire_xint1_c1b}
+cw1g vg_i 0 {wire_xint1_vg}
+cw1 out_i 0 {wire_y1}
 * The servo sets the operating point through the inductor and is open at every analysed frequency
 * (1e15 H in the in-band run).
 eservo1 servo1 vcmi out_i vagnd 100
@@ -57,8 +60,12 @@ lout2a out2_s vagnd 1e9
 xsw2b vdd 0 y1 vrefp vrefn vcmi vagnd c3a_i c3da_i c3b_i vg2_i out2_i 0 vdd 0 vdd vdd 0 vdd 0 vdd 0 0 vdd 0 vdd sw2
 xcap2b c3a_i c3da_i c3b_i vg2_i out2_i 0 caps2
 xota2 vdd 0 vcmi vg2_i out2_i vbn vbnc vbp vbpc ota2
-* y2's wiring in the floorplan and the comparator's input pair
-cw2 out2_i 0 19.5f
+* wiring of the network, y2's and the comparator's input pair (2 fF)
+cw3a c3a_i 0 {wire_xint2_c3a}
+cw3da c3da_i 0 {wire_xint2_c3da}
+cw3b c3b_i 0 {wire_xint2_c3b}
+cw3g vg2_i 0 {wire_xint2_vg}
+cw2 out2_i 0 {wire_y2+2e-15}
 eservo2 servo2 vcmi out2_i vagnd 100
 lservo2 servo2 vg2_i 1e9
 

@@ -8,7 +8,7 @@ OTAs with a pfet_01v8_lvt input quad in cross-coupled common centroid; transmiss
 switching, and a StrongARM comparator drives the one-bit feedback switches.
 
 The whole modulator exists as hand-written transistor-level SPICE, and all nine of its leaf cells
-are drawn in Magic from the kit's device generators. The control logic dsm_ctrl is
+are drawn in Magic from the kit's device generators and wired into one drawn core, `dsm`. The control logic dsm_ctrl is
 synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow, and runs in Icarus
 inside every whole-modulator bench through ngspice's d_cosim. In ngspice, with the drawn cells
 simulated from their extracted layouts, the modulator converts a tone and tracks DC inputs at every
@@ -47,6 +47,23 @@ floorplan's wire loads between them; dsm_ctrl runs in Icarus through d_cosim. Th
 from the real-number model with the parameters that its block decks measured on those netlists at
 the same corner. Only bench sources and loads are ideal. Corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
+
+The table comes from the nine cells with the floorplan's estimated wires. Since the commit that
+adds the drawn core, every whole-modulator bench runs on the core's extraction instead, and the
+table is to be read again from the next clean-clone run. Single runs on the core so far (`signoff
+sim` from the working tree of that commit, one corner each):
+
+| Figure | Corner | Fingers merged | Magic's netlists | Nine cells, floorplan wires |
+|---|---|---|---|---|
+| dc_tracking (core) | tt | 0.49 % | | 0.41 % |
+| dc_tracking (core) | ff_hot | 0.71 % | | 0.58 % |
+| supply current | ss_hot | 181.28 uA | 181.43 uA | |
+| supply, CPU a cycle | ss_hot | 0.62 s | 1.27 s | 0.50 s (tt) |
+| settling (e+ and e-) | ss_hot | 0.0207 % (0.0207, 0.0065) | 0.0205 % (0.0205, 0.0069) | 0.020 % |
+| ota1 phase margin | ff_hot | 62.2 degrees | | 61.2 degrees |
+| ota2 phase margin (integrator2) | ff_hot | 79.3 degrees | | 78.0 degrees |
+| settling (integrator1) | tt | 0.0174 % | | 0.017 % |
+| sndr (model, block decks with the core's wire loads) | tt | 78.2 dB | | 79.0 dB |
 
 | Row or figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -163,14 +180,15 @@ running them side by side was not tried.
 Every leaf cell is drawn by a Magic Tcl script in `layout/` from the kit's device generators,
 with hand-placed wires and no router. `make layout` builds them into `build/layout/`, and `make
 merged` merges the fingers of the MOS cells' extracted netlists, which every whole-modulator and
-block bench simulates. Three configurations sign the cells off on their own, each with one row on
-the extracted cells at every corner:
+block bench simulates. Three configurations sign the cells off on their own and a fourth the
+drawn core, each with one row on the extracted cells at every corner:
 
 | Configuration | Cells | Row |
 |---|---|---|
 | `signoff/integrator1.toml` | ota1, caps1, sw1 | settling |
 | `signoff/integrator2.toml` | ota2, caps2, sw2 | ota2_phase_margin |
 | `signoff/loop.toml` | comparator, clkgen, bias | dc_tracking (the whole modulator, integrators from their schematics) |
+| `signoff/core.toml` | dsm, the drawn core | dc_tracking (the whole modulator from the core's extraction) |
 
 | Cell | Area | Wiring capacitance | Matching |
 |---|---|---|---|
@@ -184,16 +202,80 @@ the extracted cells at every corner:
 | clkgen | 2,225 um2 | 349 fF | the p1 and p2 chains mirror images about the clock inverter; each phase line within 2 % of its twin |
 | bias | 455 um2 | 44 fF | reference diode and mirror nfets as 3.75/3 unit fingers of the OTA sinks, every device in one orientation |
 
-The nine cells sit in one core outline of 310.3 by 162.7 um (50,478 um2), with 32,056 um2 of
-cells. `tclsh layout/floorplan.tcl` places them, with no wiring, and draws the picture below
-through `layout/core_png.py`. The second integrator sits over the first, each switch row beside
-its capacitor array, and the bias generator, ota2, the comparator and the clock generator stack
-east of ota1. Every net between cells is taken as a metal 2 track as long as the half perimeter
-of its ports, at the kit's 82.5 aF/um for a 0.4 um track over the substrate; those loads stand
-in `cells/integrator1.spice`, `cells/integrator2.spice` and `cells/dsm.spice` with their lengths
-beside them. The phase lines come to about 22 fF each.
+The nine cells are wired into one drawn core, `dsm`, of 342.3 by 187.7 um inside its supply ring
+(64,632 um2 with the pins that stand out of it). `tclsh layout/floorplan.tcl` places them, 12 um
+apart and 12 um in from the edge, and `layout/dsm.tcl` draws every net between them with
+hand-placed metal and vias and no router. The second integrator sits over the first, each switch
+row beside its capacitor array, and the bias generator, ota2, the comparator and the clock
+generator stack east of ota1. vss is a metal 4 ring and vdd a metal 5 ring, each 3 um wide, with
+straps into every cell. vin, vrefp, vrefn, vagnd and vcmi leave on metal 3 at the south edge, and
+ibias, clk, rst and bit on metal 2 at the east edge. The phase lines run west from the clock
+generator on metal 4 over ota1 and sw2 to a column of metal 3 lines between caps1 and the switch
+rows. vin, y1 and y2 run nowhere alongside a phase line and cross them only at right angles, so
+there is no grounded shield track. vrefp and vrefn run as separate wide tracks from their pins to
+sw1 and sw2. Extraction takes capacitance only, so the script prints the resistance of each
+reference and signal track, with every segment in series and branches included, and writes no
+cell if one reaches 5 Ohm: vin 0.56, y1 4.73, y2 4.62, vrefp 2.54, vrefn 2.75, vagnd 4.86 and vcmi
+4.55 Ohm. Magic's DRC in the script and the kit's DRC, LVS and extraction in `signoff/core.toml`
+pass on the core (`signoff run signoff/core.toml --only drc,lvs,pex`, run on the working tree of
+the commit that adds the core).
 
-![Core floorplan](doc/floorplan.png)
+![Drawn core](doc/core.png)
+
+The levels above the leaf cells (`cells/integrator1.spice`, `cells/integrator2.spice` and
+`cells/dsm.spice`) hold only instances, so LVS meets no ideal capacitor. The whole-modulator
+benches simulate the core's flat extraction with its fingers merged (`make merged` turns 321
+fingers into 152 devices and drops 86 dummies). The block decks (settle, loop1, loop2 and the
+model's decks) build the integrators from their leaf cells and take the wire load of every net
+between cells from `benches/wire_loads.inc`. `make wire-loads` generates that file through
+`layout/wire_loads.tcl`, as the net's capacitance in the core's extraction less what each cell's
+own extraction puts on its pins, all taken to ground. The floorplan had estimated each net as a
+0.4 um metal 2 track as long as the half perimeter of its ports. The drawn wires come to two to
+four times that, because the phase lines cross the whole core past the other cells and y1, y2,
+vrefp and vrefn are wide.
+
+| Net | Floorplan estimate (fF) | Drawn core (fF) |
+|---|---:|---:|
+| bit | - | 6.3 |
+| clk | - | 1.4 |
+| fn | 19.0 | 53.6 |
+| fnb | 19.0 | 45.6 |
+| fp | 17.3 | 43.6 |
+| fpb | 17.2 | 45.7 |
+| ibias | - | 5.7 |
+| p1 | 24.7 | 70.5 |
+| p1b | 24.9 | 76.5 |
+| p1d | 24.7 | 67.2 |
+| p1db | 24.7 | 65.3 |
+| p2 | 24.6 | 66.2 |
+| p2b | 24.8 | 66.9 |
+| p2d | 16.7 | 51.3 |
+| p2db | 17.6 | 54.0 |
+| rst | - | 1.7 |
+| rsti | 24.3 | 68.0 |
+| rstib | 24.7 | 48.6 |
+| vagnd | - | 62.1 |
+| vbn | 7.9 | 22.3 |
+| vbnc | 9.1 | 19.4 |
+| vbp | 17.1 | 32.9 |
+| vbpc | 9.7 | 22.9 |
+| vcmi | - | 65.8 |
+| vin | - | 3.0 |
+| vrefn | - | 33.8 |
+| vrefp | - | 34.9 |
+| xint1/c1a | 5.5 | 5.7 |
+| xint1/c1b | 3.5 | 6.5 |
+| xint1/vg | 10.7 | 22.4 |
+| xint2/c3a | 3.8 | 6.5 |
+| xint2/c3b | 2.0 | 3.9 |
+| xint2/c3da | 4.5 | 8.7 |
+| xint2/vg | 18.0 | 33.5 |
+| y1 | 14.9 | 63.3 |
+| y2 | 19.0 | 53.0 |
+
+The loop configuration's dc bench still builds the whole modulator from `cells/dsm.spice` with
+both integrators' schematics, so it now runs with no wire loads between cells. The core
+configuration runs the same deck on the drawn core.
 
 The extraction counts the MIM top plate's metal over its bottom plate again, so every capacitor
 reads about 5 % high while the ratios hold.
@@ -210,6 +292,7 @@ fault check passes only if the named check goes from pass to fail on that copy.
 | dsm_ctrl_quiet_reload | overload and en resets no longer reload the run counter's quiet count | logic_bench (dsm) |
 | caps1_c1b_strap_row | C1's top-plate strap drawn in the wrong row gap of caps1 | LVS (integrator1) |
 | comparator_input_drains | the input pair's drains exchanged in the comparator's layout | LVS (loop) |
+| core_reset_lines_exchanged | the two reset lines exchanged at the switch cells in the core's wiring | LVS (core) |
 | dsm_dec_accumulator_short | dsm_dec's ring of partial sums one bit short, so a full-scale sum wraps | dec_bench (dec, in `make dec`, not in CI) |
 
 ## Using it
@@ -226,8 +309,10 @@ On a fresh machine:
     bash .ci/run        # installs what the project uses, then runs make test
     make                # the whole modulator at typical, printing its figures
 
-`make test` runs the pytest tests, draws the nine leaf cells into `build/layout/` (`make layout`),
-merges the fingers of the MOS cells' extracted netlists (`make merged`), builds the Icarus image of dsm_ctrl
+`make test` runs the pytest tests, draws the nine leaf cells and the core into `build/layout/`
+(`make layout`), merges the fingers of the core's and the MOS cells' extracted netlists (`make
+merged`), checks that the core still gives the committed `benches/wire_loads.inc` (`make
+wire-loads` writes it again after a change of the core), builds the Icarus image of dsm_ctrl
 that the whole-modulator benches load (`make cosim`), runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`. `make logic` runs the logic bench and the flow alone. `make dec` runs the
 decimator's configuration (bench, flow and planted fault, about 13 CPU minutes) and redraws its two
@@ -241,8 +326,7 @@ whole-modulator figures at tt and ff_hot with a run at reltol = 1e-5, the tone r
 ideal loop's spread, and the decisions of 1,000 cycles at ff_hot with y2 (about 3 CPU hours);
 `tclsh benches/convergence.tcl -chgtol VALUE` does the same with a charge tolerance added to the
 decks. It fails today on the decision check (design notes, Comparator's decisions inside the
-modulator). `tclsh layout/floorplan.tcl` redraws `doc/floorplan.png` from
-the built GDS.
+modulator). `make core-png` redraws `doc/core.png` from the built core.
 
 ## Ports of dsm
 
@@ -318,12 +402,12 @@ the flow alone costs about 12 CPU minutes. `signoff/pending` lists it as `dec`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: leaf cells, then `integrator1`, `integrator2` and `dsm` with the floorplan's wire loads |
+| `cells/` | one subcircuit a file: leaf cells, then `integrator1`, `integrator2` and `dsm`, which hold only instances |
 | `rtl/` | the control logic `dsm_ctrl.sv`, the decimation filter `dsm_dec.sv` and its generated coefficient package |
 | `model/` | the real-number model `dsm_model.sv`, with its 1/f source of ota1's flicker, and the testbench that runs it on the benches' records |
 | `benches/` | ngspice decks, `modulator.inc` (the whole-modulator fixture) with `dsm_ctrl.inc` (d_cosim and bridges), the model's parameter decks in `benches/model/`, the command benches `model.tcl`, `agreement.tcl`, `logic.tcl`, `dec.tcl` and `flow.tcl`, the logic testbenches in `benches/logic/`, the decimator's testbenches, coefficient design, integer reference and configuration in `benches/dec/`, the spectrum measurement, the CPU scripts (`cpu_seconds.py` for a deck, `cpu.tcl` for a command bench, `cpu_per_cycle.tcl`, and `run_table.tcl`, CI's table), the convergence comparison with its decision deck and the ideal loop's SQDR spread |
 | `flow/` | the stock flow's design configurations and constraints for dsm_ctrl and dsm_dec |
-| `layout/` | Magic Tcl scripts of the nine leaf cells with their shared procedures, the finger merge of extracted netlists, the floorplan script and its picture script |
-| `signoff/` | the locked limits, the configurations `dsm.toml` (whole modulator, model and logic), `integrator1.toml`, `integrator2.toml` and `loop.toml` (the drawn cells in three groups), the decimator's limits `dec.limits.toml`, and the pending list |
+| `layout/` | Magic Tcl scripts of the nine leaf cells with their shared procedures, the floorplan script, the drawn core `dsm.tcl` with its netlist procedures, wire-load generator, extraction configuration and picture script, and the finger merge of extracted netlists |
+| `signoff/` | the locked limits, the configurations `dsm.toml` (whole modulator, model and logic), `integrator1.toml`, `integrator2.toml` and `loop.toml` (the drawn cells in three groups), `core.toml` (the drawn core), the decimator's limits `dec.limits.toml`, and the pending list |
 | `tests/` | pytest tests of the spectrum measurement, the spread script, the CPU scripts, the decimator's reference and check, and the model's flicker source (run alone in Icarus by `dsm_flicker_tb.sv`); `tests/cases/` holds the logs that the CPU-time tests read and the model's parameters at tt for the decimator bench, `tests/faults/` the planted faults |
-| `doc/` | the datasheet with its curves and their scripts, dsm_dec's description, the design review table, the design notes, the crossing runs and the floorplan picture |
+| `doc/` | the datasheet with its curves and their scripts, dsm_dec's description, the design review table, the design notes, the crossing runs and the core's picture |
