@@ -7,7 +7,9 @@ Model parameters: first integrator settling and offset
 
 .include benches/integrators.inc
 
-.options reltol=1e-4 klu
+* KLU stopped on a time step too small at p1 at ss_hot once the core's phase-line loads came in,
+* and the default solver runs it.
+.options reltol=1e-4
 
 .param tclk=195.3125n
 .param late=0
