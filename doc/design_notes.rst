@@ -488,6 +488,15 @@ Record gap at ff_hot
    further. No mechanism was found missing from the model for this gap, and the transistor record
    was not repeated with other draws, which costs 40 to 47 minutes of CPU each.
 
+First integrator's model deck stopping at ss_hot
+   With the drawn core's phase-line loads (45 to 76 fF where the decks had none), the model's
+   first-integrator deck stopped at ss_hot in the clean-clone run on 24cc048 with a time step too
+   small at p1, 1.67 us into its first run, so the model and agreement benches gave no value at
+   that corner. The same deck with KLU taken out ran all three runs and read e+ = 0.0149 % and an
+   offset of -2.463 mV, against 0.0147 % and -2.464 mV from the runs that KLU did finish, so the
+   deck now uses ngspice's default solver. With it the model bench printed 78.7, 79.9, 79.0 and
+   78.5 dB at the four corners.
+
 Decimation filter
 -----------------
 

@@ -39,70 +39,55 @@ function is (1 - z^-1)^2. Full scale is 0.4 V peak around vagnd = 0.9 V.
 
 ## Results
 
-Every figure below was printed by the clean-clone run of `.ci/run` on commit cbc6684 with an empty
-HOME (`signoff run` on `dsm.toml`, `integrator1.toml`, `integrator2.toml` and `loop.toml`, all
-ending SIGNOFF PASS); every row but the offset reads as in the run on 28bf993 before it. In the whole-modulator and block benches all nine leaf cells are simulated from their
-extracted layouts (capacitance only, the MOS cells with their fingers merged), with the
-floorplan's wire loads between them; dsm_ctrl runs in Icarus through d_cosim. The model rows come
-from the real-number model with the parameters that its block decks measured on those netlists at
-the same corner. Only bench sources and loads are ideal. Corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
-
-The table comes from the nine cells with the floorplan's estimated wires. Since the commit that
-adds the drawn core, every whole-modulator bench runs on the core's extraction instead, and the
-table is to be read again from the next clean-clone run. Single runs on the core so far (`signoff
-sim` from the working tree of that commit, one corner each):
-
-| Figure | Corner | Fingers merged | Magic's netlists | Nine cells, floorplan wires |
-|---|---|---|---|---|
-| dc_tracking (core) | tt | 0.49 % | | 0.41 % |
-| dc_tracking (core) | ff_hot | 0.71 % | | 0.58 % |
-| supply current | ss_hot | 181.28 uA | 181.43 uA | |
-| supply, CPU a cycle | ss_hot | 0.62 s | 1.27 s | 0.50 s (tt) |
-| settling (e+ and e-) | ss_hot | 0.0207 % (0.0207, 0.0065) | 0.0205 % (0.0205, 0.0069) | 0.020 % |
-| ota1 phase margin | ff_hot | 62.2 degrees | | 61.2 degrees |
-| ota2 phase margin (integrator2) | ff_hot | 79.3 degrees | | 78.0 degrees |
-| settling (integrator1) | tt | 0.0174 % | | 0.017 % |
-| sndr (model, block decks with the core's wire loads) | tt | 78.2 dB | | 79.0 dB |
+The whole-modulator rows below come from the drawn core's extraction, with its fingers merged,
+and the block rows from the leaf cells' extractions with the core's wire loads
+(`benches/wire_loads.inc`). Every figure was printed by the clean-clone run of `.ci/run` on commit
+24cc048 with an empty HOME, except the model rows and the agreement at ss_hot. In that run the
+model's first-integrator deck stopped at ss_hot on a time step too small, so the model and
+agreement benches gave no value there and `dsm.toml` ended SIGNOFF FAIL. The next commit runs that
+deck on ngspice's default solver, and `signoff sim signoff/dsm.toml model` at the four corners and
+`agreement` at ss_hot on it printed the model figures below. dsm_ctrl runs in Icarus through
+d_cosim. Only bench sources and loads are ideal. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
 
 | Row or figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| sndr, SNDR at -6 dBFS, 2 kHz, 81,920 cycles with noise and ota1's flicker | >= 72 dB | 79.0 dB | 79.7 dB | 78.9 dB | 78.0 dB | model |
-| sndr_typical (stretch) | >= 80 dB at tt | 79.0 dB, missed | | | | model |
-| conversion and conversion_corners, SQDR at -6 dBFS, 2 kHz | >= 72 dB | 83.8 dB | 82.9 dB | 82.8 dB | 84.4 dB | tone |
-| the same record in the model, noise off | | 82.6 dB | 86.5 dB | 81.0 dB | 82.8 dB | model |
-| second harmonic at -6 dBFS, transistors and model | | -99.0, -90.1 dBc | -89.4, -96.9 dBc | -90.8, -90.3 dBc | -99.1, -92.4 dBc | tone, model |
-| DC tracking, worst of 0 and +-40 % | <= 1 % of span | 0.41 % | 0.30 % | 0.30 % | 0.58 % | dc |
-| model_agreement on the same DC means | <= 0.5 % of span | 0.006 % | 0.006 % | 0.004 % | 0.011 % | agreement |
-| offset, mean +-3 sigma of 30 samples at each corner, corrected mean of 25 cycles | +-15 mV | -9.1 to 1.4 mV | -8.6 to 2.5 mV | -8.2 to 2.2 mV | -10.0 to -0.2 mV | offset |
-| settling after a full reference step | <= 0.1 % | 0.017 % | 0.013 % | 0.019 % | 0.020 % | settle |
-| e+ and e- (vrefp and vrefn steps) | | 0.017, 0.007 % | 0.013, 0.009 % | 0.019, 0.008 % | 0.020, 0.005 % | settle |
+| sndr, SNDR at -6 dBFS, 2 kHz, 81,920 cycles with noise and ota1's flicker | >= 72 dB | 78.7 dB | 79.9 dB | 79.0 dB | 78.5 dB | model |
+| sndr_typical (stretch) | >= 80 dB at tt | 78.7 dB, missed | | | | model |
+| conversion and conversion_corners, SQDR at -6 dBFS, 2 kHz | >= 72 dB | 85.1 dB | 78.2 dB | 78.3 dB | 87.0 dB | tone |
+| the same record in the model, noise off | | 83.4 dB | 84.2 dB | 81.5 dB | 83.1 dB | model |
+| second harmonic at -6 dBFS, transistors and model | | -107.0, -88.5 dBc | -82.1, -95.6 dBc | -80.0, -90.0 dBc | -106.5, -89.5 dBc | tone, model |
+| DC tracking, worst of 0 and +-40 % | <= 1 % of span | 0.49 % | 0.34 % | 0.34 % | 0.71 % | dc |
+| model_agreement on the same DC means | <= 0.5 % of span | 0.014 % | 0.012 % | 0.009 % | 0.019 % | agreement |
+| offset, mean +-3 sigma of 30 samples at each corner, corrected mean of 25 cycles | +-15 mV | -8.3 to 1.2 mV | -7.5 to 2.6 mV | -7.1 to 2.4 mV | -9.7 to -0.8 mV | offset |
+| settling after a full reference step | <= 0.1 % | 0.019 % | 0.015 % | 0.021 % | 0.021 % | settle |
+| e+ and e- (vrefp and vrefn steps) | | 0.019, 0.006 % | 0.015, 0.007 % | 0.021, 0.006 % | 0.021, 0.004 % | settle |
 | OTA DC gain over +-0.3 V | >= 60 dB | 65.2 dB | 64.7 dB | 62.7 dB | 63.8 dB | ota_dc |
 | least saturation margin | | 134 mV | 108 mV | 63 mV | 141 mV | ota_dc |
-| ota1 phase margin | >= 60 deg | 69.4 | 75.9 | 73.4 | 61.2 | loop1 |
-| ota1 unity-gain frequency | | 35.1 MHz | 33.3 MHz | 29.8 MHz | 35.3 MHz | loop1 |
-| ota2 phase margin | >= 60 deg | 83.5 | 95.2 | 91.8 | 78.0 | loop2 |
+| ota1 phase margin | >= 60 deg | 70.1 | 76.3 | 73.9 | 62.2 | loop1 |
+| ota1 unity-gain frequency | | 33.9 MHz | 32.3 MHz | 28.9 MHz | 34.1 MHz | loop1 |
+| ota2 phase margin | >= 60 deg | 83.8 | 94.3 | 91.2 | 79.0 | loop2 |
 | comparator threshold, for the model | | -1.50 mV | -1.33 mV | -1.62 mV | -1.67 mV | model |
-| latest change of bit after the clk edge, zero input | | 3.4 ns | 5.3 ns | 4.8 ns | 2.5 ns | dc |
-| supply current | <= 300 uA (tt) | 185.5 uA | | | | supply |
+| latest change of bit after the clk edge, zero input | | 3.8 ns | 6.3 ns | 5.1 ns | 2.8 ns | dc |
+| supply current | <= 300 uA (tt) | 189.4 uA | | | | supply |
 
-The model's noise at the first integrator's input, from the same run (`model` bench, uV rms in the
-20 kHz band):
+On the drawn core the tone's second harmonic rose at the slow corners, from -89.4 and -90.8 dBc
+with the floorplan's estimated wires to -82.1 and -80.0 dBc, and their SQDR fell from 82.9 and
+82.8 dB to 78.2 and 78.3 dB, under the ideal loop's spread of 82.05 to 88.80 dB over the same
+record. The drawn wires load the phase lines about three times as heavily as the estimates did,
+which slows their edges most at the slow corners; the cause has not been separated yet
+(`core_tone_slow_corners` in `signoff/pending`). The model does not show it, because its block
+decks find no such loss in their own settling and offset runs. The supply current rose from
+185.5 to 189.4 uA at tt with the heavier lines.
 
-| Part | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| white, 1/128 of the sampled noise a cycle | 12.5 | 11.0 | 12.5 | 14.5 |
-| ota1's flicker | 6.38 | 6.69 | 6.53 | 6.04 |
-| second harmonic of the noise-off record | 4.4 | 2.0 | 4.3 | 3.4 |
-| quantisation noise of the noise-off record | 9.5 | 6.4 | 11.9 | 9.6 |
-| root-sum-square, and the SNDR that it gives | 17.5, 78.1 dB | 14.5, 79.8 dB | 18.9, 77.5 dB | 18.7, 77.6 dB |
-| largest flicker sources (gate net in ota1, share of the flicker) | mirror 37 %, vbn 30 %, inp and inn 16 % each | mirror 40 %, vbn 29 %, inp and inn 15 % each | mirror 38 %, vbn 28 %, inp and inn 16 % each | mirror 32 %, vbn 31 %, inp and inn 17 % each |
+A check of the merged netlists against Magic's own, on the commit that adds the core:
 
-The flicker is ota1's top pair (gate net mirror), its stacked sinks (vbn) and its input quad (inp
-and inn). It reads above the 6 uV aimed at in three corners, which `signoff/pending` lists. The
-budget reads 0.9, 1.4 and 0.4 dB under the model's own SNDR at tt, ss_hot and ff_hot, because the
-81,920-cycle record has no bin below about 94 Hz, where 22 % of the flicker power lies, and 0.1 dB
-over it at ss_cold.
+| Figure | Corner | Fingers merged | Magic's netlists |
+|---|---|---|---|
+| supply current | ss_hot | 181.28 uA | 181.43 uA |
+| supply, CPU a cycle | ss_hot | 0.62 s | 1.27 s |
+| settling (e+ and e-) | ss_hot | 0.0207 % (0.0207, 0.0065) | 0.0205 % (0.0205, 0.0069) |
+
 
 | Logic row | Limit | Result | Bench |
 |---|---|---|---|
@@ -118,10 +103,11 @@ with XSPICE devices at trtol = 1. At ngspice's default reltol the converter figu
 simulator's: the tone read 75.7 dB at tt and 52.0 dB at ff_hot. One 5,120-cycle record's SQDR is a
 draw from a spread of about 1.2 dB (84.8 dB mean for the ideal loop over the same record, from
 `benches/ideal_spread.py`), so the corners above differ by about that much, and so do model and
-transistors on the same record: the model's record over 30 nearby draws reads 82.7 +- 0.3,
-84.9 +- 1.5, 80.7 +- 0.6 and 83.8 +- 0.5 dB at the four corners (`make spread` on the parameters
-of the run on 28bf993, whose model figures this run repeats to the last digit). The transistors' records lie inside that spread's range at ss_cold and
-ff_hot, 0.2 dB over its greatest draw at tt and 1.0 dB over it at ss_hot. ngspice's devices are silent in a transient, so SQDR holds
+transistors on the same record. On the nine cells with the floorplan's estimated wires (run on
+28bf993), the model's record over 30 nearby draws read 82.7 +- 0.3, 84.9 +- 1.5, 80.7 +- 0.6 and
+83.8 +- 0.5 dB at the four corners (`make spread`), and the transistors' records lay inside that
+spread's range at ss_cold and ff_hot, 0.2 dB over its greatest draw at tt and 1.0 dB over it at
+ss_hot. The spread has not been run again on the drawn core. ngspice's devices are silent in a transient, so SQDR holds
 quantisation noise and distortion only, and the SNDR row comes from the model with its
 .noise-based estimate of the sampled noise and of ota1's flicker. The datasheet
 (`doc/datasheet.rst`) gives the curves and how the noise was estimated, and the design notes give
@@ -140,6 +126,15 @@ shortened. The dc and offset decks did not echo their cycle count in that run (t
 their 356 and 41 cycles are typed in from the decks. Every deck logs its own CPU through
 `benches/cpu_seconds.py` and every command bench through `benches/cpu.tcl`, since ngspice's own
 timers count elapsed time.
+
+The clean-clone run on 24cc048, the first with the drawn core, ended red (the model's ss_hot
+error described under Results), so its table step stopped on the agreement run at ss_hot, which
+logged no CPU, and integrator1, integrator2 and loop did not run after dsm. It took 72 minutes of
+wall time. Summed from its run folders, the core configuration's dc runs cost 710 CPU s, the tone
+records 13,289 s at 0.63 to 0.66 s a cycle, dsm's dc 700 s, its offset samples 2,533 s and the
+settle runs 247 s, so the drawn core adds about 12 CPU minutes to the table below, nearly all of
+it the core's own dc row, and leaves the tone's cost a cycle where it was. The table below is the
+run on cbc6684.
 
 | runs of | bench | runs | corners | cycles a run | CPU s a cycle | load s | CPU s |
 |---|---|---:|---|---:|---:|---:|---:|
