@@ -129,6 +129,8 @@ op
 let idd1 = -i(vdd1)*1e6
 let idd2 = -i(vdd2)*1e6
 let iddb = -i(vddb)*1e6
+* the pin's voltage with 10 uA in: the compliance that the user's bias source needs
+let vibias = v(ibias)
 let gmin = $gmin1
 if $gmin2 < $gmin1
   let gmin = $gmin2
@@ -142,6 +144,7 @@ echo "gain_ota2_db = $gmin2"
 echo "idd_ota1_ua = $&idd1"
 echo "idd_ota2_ua = $&idd2"
 echo "idd_bias_ua = $&iddb"
+echo "v_ibias_v = $&vibias"
 shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end
