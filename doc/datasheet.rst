@@ -54,12 +54,10 @@ Operating conditions
      - 0 to 70 C
    * - Clock clk
      - 5.12 MHz, 50 % duty
-   * - vrefp, vrefn, vagnd
-     - 1.3 V, 0.5 V, 0.9 V, each through at most 50 Ohm with 100 nF to ground
-   * - vcmi
-     - 0.45 V (OTA input common mode)
+   * - vrefp, vrefn, vagnd, vcmi
+     - 1.3 V, 0.5 V, 0.9 V, 0.45 V, each through at most 50 Ohm with 100 nF to ground
    * - ibias
-     - 10 uA into the pin
+     - 10 uA into the pin, from a source that holds its current with the pin up to 0.76 V
    * - Input vin
      - vagnd +-0.4 V full scale, linear to +-0.26 V (-3.5 dBFS), source at most 100 Ohm
 
@@ -94,11 +92,12 @@ The analog core ``dsm``:
    * - vcmi
      - reference in
      - 0.45 V
-     - OTA input common mode
+     - OTA input common mode and the sampling capacitors' top-plate level; takes their charge
+       every cycle
    * - ibias
      - bias in
      - 10 uA into the pin
-     - NMOS diode, about 0.6 V
+     - NMOS diode, 0.694 to 0.753 V over the corners
    * - clk
      - digital in
      - 5.12 MHz
@@ -111,6 +110,12 @@ The analog core ``dsm``:
      - digital out
      - 0 or vdd
      - valid from the decision, at most 40 ns after the rising clk edge, to the next decision
+
+The ibias pin's voltage is the ``ota_dc`` bench's ``v_ibias_v``, read at the OTAs' rest point on
+the extracted bias cell with both OTAs on it: 0.726, 0.753, 0.728 and 0.694 V at tt, ss_cold,
+ss_hot and ff_hot (``signoff sim signoff/dsm.toml ota_dc`` at each corner on commit 048eaa5; a
+scratch copy of the deck with reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8 printed the same four
+figures to the fifth digit).
 
 The control logic ``dsm_ctrl`` (standard cells of sky130_fd_sc_hd):
 

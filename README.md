@@ -331,11 +331,17 @@ modulator). `make core-png` redraws `doc/core.png` from the built core.
 | vin | analog in | 0.9 V +-0.4 V | sampled on 1.5 pF every cycle, linear to +-0.26 V |
 | vrefp, vrefn | reference in | 1.3 V, 0.5 V | each draws up to 1.4 pC a cycle |
 | vagnd | reference in | 0.9 V | |
-| vcmi | reference in | 0.45 V | OTA input common mode |
-| ibias | bias in | 10 uA into the pin | NMOS diode, about 0.6 V |
+| vcmi | reference in | 0.45 V | OTA input common mode and the sampling capacitors' top-plate level; takes their charge every cycle |
+| ibias | bias in | 10 uA into the pin | NMOS diode, 0.694 to 0.753 V over the corners |
 | clk | digital in | 5.12 MHz | 50 % duty; phase 1 follows the rising edge |
 | rst | digital in | high resets both integrators | from dsm_ctrl, which changes it on the falling clk edge |
 | bit | digital out | | valid from the decision in phase 1 to the next decision |
+
+The datasheet's Operating conditions give the sources that these pins need. The ibias range is
+the `ota_dc` bench's `v_ibias_v` at the OTAs' rest point: 0.726, 0.753, 0.728 and 0.694 V at tt,
+ss_cold, ss_hot and ff_hot (`signoff sim signoff/dsm.toml ota_dc` at each corner on commit
+048eaa5; a scratch copy of the deck with reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8 printed
+the same four figures to the fifth digit).
 
 ## Ports of dsm_ctrl
 
