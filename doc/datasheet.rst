@@ -112,10 +112,10 @@ The analog core ``dsm``:
      - valid from the decision, at most 40 ns after the rising clk edge, to the next decision
 
 The ibias pin's voltage is the ``ota_dc`` bench's ``v_ibias_v``, read at the OTAs' rest point on
-the extracted bias cell with both OTAs on it: 0.726, 0.753, 0.728 and 0.694 V at tt, ss_cold,
-ss_hot and ff_hot (``signoff sim signoff/dsm.toml ota_dc`` at each corner on commit 048eaa5; a
-scratch copy of the deck with reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8 printed the same four
-figures to the fifth digit).
+the bias, ota1 and ota2 extractions with their fingers merged: 0.726, 0.753, 0.728 and 0.694 V at
+tt, ss_cold, ss_hot and ff_hot (``signoff sim signoff/dsm.toml ota_dc`` at each corner on commit
+048eaa5, and the same in the clean-clone run on bb639ed; a scratch copy of the deck with
+reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8 printed the same four figures to the fifth digit).
 
 The control logic ``dsm_ctrl`` (standard cells of sky130_fd_sc_hd):
 

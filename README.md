@@ -116,59 +116,50 @@ the convergence study and the model's comparison with the transistors.
 ## CI time
 
 CI is to take at most 40 minutes on 8 cores and 200 CPU minutes, so that a machine with 2 cores
-still finishes in 120 minutes, with 30 minutes as the goal. It misses both. The clean-clone run on
-cbc6684 took 73.5 minutes of wall time on 8 cores and 370.3 CPU minutes (user 365.0, system 5.3).
-That run ended with a failure of its last step, the table below, because the table script was
-handed every folder under `build/signoff/`, `signoff extract`'s among them. The next commit
-hands it the configurations' folders alone, and the table below is that script's output on the
-same run's folders, reordered by CPU, with loop1 and loop2 on one line and the corner lists
-shortened. The dc and offset decks did not echo their cycle count in that run (they do now), so
-their 356 and 41 cycles are typed in from the decks. Every deck logs its own CPU through
-`benches/cpu_seconds.py` and every command bench through `benches/cpu.tcl`, since ngspice's own
-timers count elapsed time.
-
-The clean-clone run on 24cc048, the first with the drawn core, ended red (the model's ss_hot
-error described under Results), so its table step stopped on the agreement run at ss_hot, which
-logged no CPU, and integrator1, integrator2 and loop did not run after dsm. It took 72 minutes of
-wall time. Summed from its run folders, the core configuration's dc runs cost 710 CPU s, the tone
-records 13,289 s at 0.63 to 0.66 s a cycle, dsm's dc 700 s, its offset samples 2,533 s and the
-settle runs 247 s, so the drawn core adds about 12 CPU minutes to the table below, nearly all of
-it the core's own dc row, and leaves the tone's cost a cycle where it was. The table below is the
-run on cbc6684.
+still finishes in 120 minutes, with 30 minutes as the goal. It misses both. The clean-clone run of
+`.ci/run` on bb639ed, with an empty HOME and every configuration ending SIGNOFF PASS on the drawn
+core's and the leaf cells' extractions, took 75.5 minutes of wall time on 8 cores and 390.7 CPU
+minutes, 386.0 of them in the bench runs. The table below is that run's last step as it printed
+it (`benches/run_table.tcl` on the configurations' run folders). Every deck logs its own CPU
+through `benches/cpu_seconds.py` and every command bench through `benches/cpu.tcl`, since
+ngspice's own timers count elapsed time.
 
 | runs of | bench | runs | corners | cycles a run | CPU s a cycle | load s | CPU s |
 |---|---|---:|---|---:|---:|---:|---:|
-| dsm | tone | 4 | 4 corners | 5136 | 0.620 to 0.666 | 0.5 to 0.9 | 13218.8 |
-| dsm | offset | 120 | 30 samples at 4 corners | 41 | | 0.4 to 0.8 | 2517.5 |
-| dsm | agreement | 4 | 4 corners | | | | 1828.1 |
-| dsm | model | 4 | 4 corners | | | | 1226.0 |
-| dsm | dc | 4 | 4 corners | 356 | | 0.4 to 0.5 | 665.9 |
-| dsm | settle | 4 | 4 corners | | | 0.5 | 191.7 |
-| dsm | flow | 1 | none | | | | 99.9 |
-| dsm | supply | 1 | tt | 40 | 0.496 | 0.5 | 20.3 |
-| dsm | ota_dc | 4 | 4 corners | | | 0.4 to 0.6 | 14.8 |
-| dsm | logic | 1 | none | | | | 4.5 |
-| dsm | loop1, loop2 | 8 | 4 corners | | | 0.3 | 3.7 |
-| dsm, fault bias_vbnc_source | model | 4 | 4 corners | | | | 1106.4 |
-| dsm, fault ota2_sink_bias | ota_dc | 4 | 4 corners | | | 0.3 to 0.4 | 10.3 |
-| dsm, fault dsm_ctrl_quiet_reload | logic | 1 | none | | | | 4.7 |
-| integrator1 | settle | 4 | 4 corners | | | 0.8 to 1.0 | 367.0 |
-| integrator2 | loop2 | 4 | 4 corners | | | 0.5 to 0.6 | 2.8 |
-| loop | dc | 4 | 4 corners | 356 | | 0.7 to 0.8 | 716.8 |
-| all bench runs | | | | | | | 21999 |
+| core | dc | 4 | ff_hot ss_cold ss_hot tt | 356 | 0.509 to 0.566 | 0.7 to 0.9 | 766.1 |
+| dsm | agreement | 4 | ff_hot ss_cold ss_hot tt | - | - | - | 1888.6 |
+| dsm | dc | 4 | ff_hot ss_cold ss_hot tt | 356 | 0.538 to 0.557 | 0.7 to 0.8 | 782.5 |
+| dsm | flow | 1 | tt | - | - | - | 109.7 |
+| dsm | logic | 1 | tt | - | - | - | 6.7 |
+| dsm | loop1 | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.3 to 0.5 | 3.0 |
+| dsm | loop2 | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.3 to 0.5 | 1.9 |
+| dsm | model | 4 | ff_hot ss_cold ss_hot tt | - | - | - | 1184.8 |
+| dsm | offset | 120 | ff_hot ss_cold ss_hot tt | 41 | 0.413 to 0.782 | 0.4 to 0.8 | 2797.7 |
+| dsm | ota_dc | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.4 to 0.6 | 18.1 |
+| dsm | settle | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.6 to 0.7 | 232.5 |
+| dsm | supply | 1 | tt | 40 | 0.54 | 0.6 | 22.2 |
+| dsm | tone | 4 | ff_hot ss_cold ss_hot tt | 5136 | 0.620 to 0.654 | 0.5 to 0.7 | 13190.7 |
+| dsm, fault bias_vbnc_source | model | 4 | ff_hot ss_cold ss_hot tt | - | - | - | 1172.0 |
+| dsm, fault dsm_ctrl_quiet_reload | logic | 1 | tt | - | - | - | 4.3 |
+| dsm, fault ota2_sink_bias | ota_dc | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.3 to 0.5 | 12.4 |
+| integrator1 | settle | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.7 to 1.2 | 349.1 |
+| integrator2 | loop2 | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.5 | 2.6 |
+| loop | dc | 4 | ff_hot ss_cold ss_hot tt | 356 | 0.416 to 0.442 | 0.4 to 0.7 | 614.5 |
+| all bench runs | | | | | | | 23159 |
 
-The builds, the layout checks, pytest and the installs took the other 3.6 CPU minutes. The four
+The builds, the layout checks, pytest and the installs took the other 4.7 CPU minutes. The four
 tone records are 220 CPU minutes alone, more than the whole budget, and they set the wall time too
-(53 to 57 minutes each on a core of their own, with the planted faults after them). The offset
-row's window was cut from 100 to 25 cycles (a sample now takes 21 s instead of 67 s), and the
-model bench's comparator deck now holds short steps only while the latch decides (the bench takes
-4.5 to 4.8 CPU minutes a corner instead of 7.2). A charge tolerance of 1e-13 would have cut the
-tone to 0.37 s a cycle, but it moved dc at ff_hot by 0.027 % of span against the 0.01 % that the
-convergence rule allows, so it is not in the decks (design notes, Charge tolerance, not adopted).
-The next lever is the clock generator's share of the time steps. `signoff/pending` lists the
-budget as `ci_time`, and no new row comes into CI until the table is within it, so dsm_dec's
-configuration stays out of CI for now. The configurations still run one after another, and
-running them side by side was not tried.
+(53 to 56 minutes each on a core of their own, from their run folders' file times, with the planted
+faults after them). The drawn core's own dc row adds 766 CPU s. The offset row's window was cut
+from 100 to 25 cycles (a sample took 21 s instead of 67 s when it was cut; 23 s in this run), and
+the model bench's comparator deck now holds short steps only while the latch decides (the bench
+takes 4.5 to 4.8 CPU minutes a corner instead of 7.2). A charge tolerance of 1e-13 would have cut
+the tone to 0.37 s a cycle, but it moved dc at ff_hot by 0.027 % of span against the 0.01 % that
+the convergence rule allows, so it is not in the decks (design notes, Charge tolerance, not
+adopted). The next lever is the clock generator's share of the time steps. `signoff/pending` lists
+the budget as `ci_time`, and no new row comes into CI until the table is within it, so dsm_dec's
+configuration stays out of CI for now. The configurations still run one after another, and running
+them side by side was not tried.
 
 ## Layout
 
@@ -338,10 +329,11 @@ modulator). `make core-png` redraws `doc/core.png` from the built core.
 | bit | digital out | | valid from the decision in phase 1 to the next decision |
 
 The datasheet's Operating conditions give the sources that these pins need. The ibias range is
-the `ota_dc` bench's `v_ibias_v` at the OTAs' rest point: 0.726, 0.753, 0.728 and 0.694 V at tt,
-ss_cold, ss_hot and ff_hot (`signoff sim signoff/dsm.toml ota_dc` at each corner on commit
-048eaa5; a scratch copy of the deck with reltol = 1e-5, abstol = 1e-14 and vntol = 1e-8 printed
-the same four figures to the fifth digit).
+the `ota_dc` bench's `v_ibias_v` at the OTAs' rest point, on the bias, ota1 and ota2 extractions
+with their fingers merged: 0.726, 0.753, 0.728 and 0.694 V at tt, ss_cold, ss_hot and ff_hot
+(`signoff sim signoff/dsm.toml ota_dc` at each corner on commit 048eaa5, and the same in the
+clean-clone run on bb639ed; a scratch copy of the deck with reltol = 1e-5, abstol = 1e-14 and
+vntol = 1e-8 printed the same four figures to the fifth digit).
 
 ## Ports of dsm_ctrl
 
