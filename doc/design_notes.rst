@@ -406,6 +406,15 @@ Supply ramp discharging the references
    read the references 36 mV low. The decks now start from zero with ``uic``, the reference
    capacitors already charged, and a 200 ns supply ramp.
 
+A generated deck run outside signoff
+   The first tolerance check of ``ota_dc``'s ``v_ibias_v`` ran the run folder's ``run.sp`` in
+   ngspice by hand. That run lacks the simulator set-up that signoff gives its runs (its log shows
+   no compatibility mode, where signoff's shows "hs a" and the kit's scale of 1e-6), and at tt it
+   read 0.7198 V, 64.12 dB of least gain and 21.44 uA of bias current against signoff's 0.7261 V,
+   65.19 dB and 22.24 uA, with any tolerance. The check now runs as ``benches/convergence.tcl``
+   does: a scratch configuration points signoff at a copy of the deck with tighter ``.options``,
+   and with reltol = 1e-5 it prints signoff's figures to the fifth digit at every corner.
+
 Control logic in the benches
    dsm_ctrl runs in Icarus inside ngspice through d_cosim, and four things broke on the way. Any
    deck with an XSPICE device runs at trtol = 1 unless ``xtrtol`` is set, which cost 73 % more CPU
