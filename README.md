@@ -117,41 +117,43 @@ the convergence study and the model's comparison with the transistors.
 
 CI is to take at most 40 minutes on 8 cores and 200 CPU minutes, so that a machine with 2 cores
 still finishes in 120 minutes, with 30 minutes as the goal. It misses both. The clean-clone run of
-`.ci/run` on bb639ed, with an empty HOME and every configuration ending SIGNOFF PASS on the drawn
-core's and the leaf cells' extractions, took 75.5 minutes of wall time on 8 cores and 390.7 CPU
-minutes, 386.0 of them in the bench runs. The table below is that run's last step as it printed
-it (`benches/run_table.tcl` on the configurations' run folders). Every deck logs its own CPU
-through `benches/cpu_seconds.py` and every command bench through `benches/cpu.tcl`, since
-ngspice's own timers count elapsed time.
+`.ci/run` on 4a07b6f, with an empty HOME and every configuration ending SIGNOFF PASS on the drawn
+core's and the leaf cells' extractions, took 67.6 minutes of wall time on 8 cores and 343.0 CPU
+minutes, 338.5 of them in the bench runs. The table below is that run's last step as it printed it
+(`benches/run_table.tcl` on the configurations' run folders). The clean-clone run on bb639ed, whose
+decks are the same, took 75.5 minutes and 390.7 CPU minutes, its tone records at 0.620 to 0.654 s a
+cycle, so the same work cost 14 % more in one run than in the other. Every deck logs its own CPU
+through `benches/cpu_seconds.py` and every command bench through `benches/cpu.tcl`, since ngspice's
+own timers count elapsed time.
 
 | runs of | bench | runs | corners | cycles a run | CPU s a cycle | load s | CPU s |
 |---|---|---:|---|---:|---:|---:|---:|
-| core | dc | 4 | ff_hot ss_cold ss_hot tt | 356 | 0.509 to 0.566 | 0.7 to 0.9 | 766.1 |
-| dsm | agreement | 4 | ff_hot ss_cold ss_hot tt | - | - | - | 1888.6 |
-| dsm | dc | 4 | ff_hot ss_cold ss_hot tt | 356 | 0.538 to 0.557 | 0.7 to 0.8 | 782.5 |
-| dsm | flow | 1 | tt | - | - | - | 109.7 |
-| dsm | logic | 1 | tt | - | - | - | 6.7 |
-| dsm | loop1 | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.3 to 0.5 | 3.0 |
-| dsm | loop2 | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.3 to 0.5 | 1.9 |
-| dsm | model | 4 | ff_hot ss_cold ss_hot tt | - | - | - | 1184.8 |
-| dsm | offset | 120 | ff_hot ss_cold ss_hot tt | 41 | 0.413 to 0.782 | 0.4 to 0.8 | 2797.7 |
-| dsm | ota_dc | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.4 to 0.6 | 18.1 |
-| dsm | settle | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.6 to 0.7 | 232.5 |
-| dsm | supply | 1 | tt | 40 | 0.54 | 0.6 | 22.2 |
-| dsm | tone | 4 | ff_hot ss_cold ss_hot tt | 5136 | 0.620 to 0.654 | 0.5 to 0.7 | 13190.7 |
-| dsm, fault bias_vbnc_source | model | 4 | ff_hot ss_cold ss_hot tt | - | - | - | 1172.0 |
-| dsm, fault dsm_ctrl_quiet_reload | logic | 1 | tt | - | - | - | 4.3 |
-| dsm, fault ota2_sink_bias | ota_dc | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.3 to 0.5 | 12.4 |
-| integrator1 | settle | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.7 to 1.2 | 349.1 |
-| integrator2 | loop2 | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.5 | 2.6 |
-| loop | dc | 4 | ff_hot ss_cold ss_hot tt | 356 | 0.416 to 0.442 | 0.4 to 0.7 | 614.5 |
-| all bench runs | | | | | | | 23159 |
+| core | dc | 4 | ff_hot ss_cold ss_hot tt | 356 | 0.453 to 0.468 | 0.8 to 0.9 | 659.8 |
+| dsm | agreement | 4 | ff_hot ss_cold ss_hot tt | - | - | - | 1698.7 |
+| dsm | dc | 4 | ff_hot ss_cold ss_hot tt | 356 | 0.434 to 0.454 | 0.5 to 0.6 | 634.5 |
+| dsm | flow | 1 | tt | - | - | - | 90.1 |
+| dsm | logic | 1 | tt | - | - | - | 3.9 |
+| dsm | loop1 | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.3 to 0.5 | 2.9 |
+| dsm | loop2 | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.2 to 0.3 | 1.4 |
+| dsm | model | 4 | ff_hot ss_cold ss_hot tt | - | - | - | 1147.8 |
+| dsm | offset | 120 | ff_hot ss_cold ss_hot tt | 41 | 0.388 to 0.596 | 0.4 to 0.8 | 2191.1 |
+| dsm | ota_dc | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.3 to 0.5 | 14.6 |
+| dsm | settle | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.4 to 0.7 | 188.1 |
+| dsm | supply | 1 | tt | 40 | 0.483 | 0.8 | 20.1 |
+| dsm | tone | 4 | ff_hot ss_cold ss_hot tt | 5136 | 0.556 to 0.580 | 0.7 to 0.8 | 11659.8 |
+| dsm, fault bias_vbnc_source | model | 4 | ff_hot ss_cold ss_hot tt | - | - | - | 1087.9 |
+| dsm, fault dsm_ctrl_quiet_reload | logic | 1 | tt | - | - | - | 4.7 |
+| dsm, fault ota2_sink_bias | ota_dc | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.5 | 11.8 |
+| integrator1 | settle | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.8 | 335.2 |
+| integrator2 | loop2 | 4 | ff_hot ss_cold ss_hot tt | - | - | 0.3 to 0.5 | 2.1 |
+| loop | dc | 4 | ff_hot ss_cold ss_hot tt | 356 | 0.381 to 0.401 | 0.5 | 557.8 |
+| all bench runs | | | | | | | 20312 |
 
-The builds, the layout checks, pytest and the installs took the other 4.7 CPU minutes. The four
-tone records are 220 CPU minutes alone, more than the whole budget, and they set the wall time too
-(53 to 56 minutes each on a core of their own, from their run folders' file times, with the planted
-faults after them). The drawn core's own dc row adds 766 CPU s. The offset row's window was cut
-from 100 to 25 cycles (a sample took 21 s instead of 67 s when it was cut; 23 s in this run), and
+The builds, the layout checks, pytest and the installs took the other 4.5 CPU minutes. The four
+tone records are 194 CPU minutes alone, nearly the whole budget, and they set the wall time too (48
+to 50 minutes each on a core of their own, from their run folders' file times, with the planted
+faults after them). The drawn core's own dc row adds 660 CPU s. The offset row's window was cut
+from 100 to 25 cycles (a sample took 21 s instead of 67 s when it was cut; 18 s in this run), and
 the model bench's comparator deck now holds short steps only while the latch decides (the bench
 takes 4.5 to 4.8 CPU minutes a corner instead of 7.2). A charge tolerance of 1e-13 would have cut
 the tone to 0.37 s a cycle, but it moved dc at ff_hot by 0.027 % of span against the 0.01 % that
